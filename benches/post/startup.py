@@ -1,0 +1,56 @@
+"""Start-up bench figures"""
+
+import os
+import sys
+
+import numpy
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import waveform  # noqa: E402
+from waveform import MeasureError  # noqa: E402
+
+NS = 1e-9
+SETTLED = 0.01
+RAMPS = ("fast", "slow")
+OUTPUTS = ("out_main", "out_one", "out_strobe")
+
+
+def settle_time(time, supply, current):
+    """Time from the supply reaching its final level to the current staying within 1 % of its final value."""
+    final_supply = supply[-1]
+    reached = numpy.nonzero(supply >= 0.999 * final_supply)[0]
+    if len(reached) == 0:
+        raise MeasureError("the supply never reaches its final level")
+    final = current[-1]
+    if abs(final) < 1e-9:
+        raise MeasureError("no unit current at the end of the run")
+    outside = numpy.nonzero(numpy.abs(current - final) > SETTLED * abs(final))[0]
+    settled = time[outside[-1] + 1] if len(outside) else time[0]
+    return max(0.0, settled - time[reached[0]])
+
+
+def figures(table):
+    time = table["time"]
+    values = []
+    for ramp in RAMPS:
+        current = -waveform.column(table, f"i(vmeter_{ramp})")
+        values.append(("unit_ua", current[-1] * 1e6))
+    for ramp in RAMPS:
+        supply = waveform.column(table, f"v(vdd_{ramp})")
+        current = -waveform.column(table, f"i(vmeter_{ramp})")
+        values.append(("settle_ns", settle_time(time, supply, current) / NS))
+    for ramp in RAMPS:
+        for output in OUTPUTS:
+            values.append((f"{output}_v", waveform.column(table, f"v(x{ramp}.xcdc.xcore.{output})")[-1]))
+    return values
+
+
+def measure():
+    path = os.path.join(waveform.run_dir(), "startup.dat")
+    print(f"reading {path}", flush=True)
+    for name, value in figures(waveform.read_table(path)):
+        waveform.emit(name, value)
+
+
+if __name__ == "__main__":
+    waveform.main(measure)

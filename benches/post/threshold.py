@@ -1,0 +1,72 @@
+"""Threshold bench figures"""
+
+import os
+import sys
+
+import numpy
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import schedule  # noqa: E402
+import waveform  # noqa: E402
+from waveform import MeasureError  # noqa: E402
+
+NS = 1e-9
+DECISION = {"one": "v(xrow.dec_one)", "strobe": "v(xrow.dec_strobe)"}
+
+
+def crossing_level(table, half, name, start_ns, stop_ns, rising):
+    """Ramp level, in units, at the one DEC edge inside a ramp segment."""
+    time = table["time"]
+    low, high = start_ns * NS, stop_ns * NS
+    edges = waveform.crossings(time, waveform.column(table, DECISION[name]), half, 1 if rising else -1)
+    found = edges[(edges >= low) & (edges <= high)]
+    if len(found) != 1:
+        direction = "rising" if rising else "falling"
+        raise MeasureError(f"{len(found)} {direction} {name} edges in the ramp from {start_ns} to {stop_ns} ns")
+    return waveform.value_at(time, waveform.column(table, "v(ramp)"), found[0])
+
+
+def thresholds(table, half, ramps):
+    """{(name, trimmed): (threshold, hysteresis)} from each up and down ramp pair."""
+    levels = {}
+    for name, trimmed, start, stop, begin, end in ramps:
+        rising = end > begin
+        levels.setdefault((name, trimmed), {})[rising] = crossing_level(table, half, name, start, stop, rising)
+    result = {}
+    for key, pair in levels.items():
+        if set(pair) != {True, False}:
+            raise MeasureError(f"{key[0]} needs an up and a down ramp")
+        result[key] = (0.5 * (pair[True] + pair[False]), pair[True] - pair[False])
+    return result
+
+
+def figures(table):
+    time = table["time"]
+    half = 0.5 * float(numpy.max(waveform.column(table, "v(vdd)")))
+    ramps = schedule.threshold_ramps()
+
+    # check each ramp ran in the state it is meant for
+    done = waveform.crossings(time, waveform.column(table, "v(cal_done)"), half, 1)
+    if len(done) == 0:
+        raise MeasureError("CAL_DONE never rises")
+    for name, trimmed, start, stop, _begin, _end in ramps:
+        if trimmed != (done[0] < start * NS):
+            raise MeasureError(f"CAL_DONE at {done[0] / NS:.1f} ns overlaps the {name} ramp at {start} ns")
+
+    result = thresholds(table, half, ramps)
+    nominal = schedule.THRESHOLD_NOMINAL
+    values = [(f"untrimmed_{name}", result[(name, False)][0] - nominal[name]) for name in nominal]
+    values += [(f"error_{name}", result[(name, True)][0] - nominal[name]) for name in nominal]
+    values += [("hysteresis", result[(name, True)][1]) for name in nominal]
+    return values
+
+
+def measure():
+    path = os.path.join(waveform.run_dir(), "threshold.dat")
+    print(f"reading {path}", flush=True)
+    for name, value in figures(waveform.read_table(path)):
+        waveform.emit(name, value)
+
+
+if __name__ == "__main__":
+    waveform.main(measure)

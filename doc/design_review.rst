@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and read only the
+specification and the plan. Each finding below was shown by a worked case. The table gives the
+fix taken and the test or run that covers it. The status column says what that test shows in the
+current design; figures are from the schematic.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - Replica TIAs with only their own 0.15 pF input load cross over 5 to 7 times higher than
+       the main TIA and keep 30 to 34 deg of margin. The main TIA also loses margin at three
+       photons (3.8 u).
+     - serious
+     - Each replica input in ``core`` carries a MIM capacitor and dummy switch drains equal to
+       the main input's load. Margin is held at each TIA's lowest and highest current.
+     - ``stability`` bench, every corner: main at 0.8 u and 3.8 u, replicas at codes 0 and 31.
+   * - R2
+     - The semi-latch's conducting side sits one load V\ :sub:`GS` from its rail, so DEC never
+       crosses the inverter threshold at one corner or the other.
+     - serious
+     - A second stage mirrors the semi-latch load against a current sink and drives the
+       inverters, so DEC swings rail to rail.
+     - ``benches/blocks/comparator.sp`` at slow and fast with the TIA output levels at
+       +-0.5 u, recorded in the design notes; ``function`` row.
+   * - R3
+     - The pulse width of a current-starved delay follows the self-biased reference (1.2 to
+       4.9 ns over corners), so the window falls under 1.5 ns at fast.
+     - serious
+     - VBD is locked to CLK by a 5-bit WIDTH search against a replica of four delay cells
+       (10 ns).
+     - ``function`` prints ``pulse_ns`` for every pixel pulse; ``window`` row at every corner.
+   * - R4
+     - The binary search keeps the largest code whose reference lies below the calibration
+       current, so every trimmed threshold sits 0 to 1 step low.
+     - moderate
+     - Calibration currents carry half a step more (0.525 u and 1.525 u).
+     - ``logic`` bench: DEC crossings at 16.3 and 16.7 steps give codes 16 and 17; threshold
+       rows.
+   * - R5
+     - With one cycle a trial the comparator at one or two steps of residue is slower than the
+       trial, and the synchroniser samples the previous trial's DEC.
+     - serious
+     - Two cycles a trial (CAL_DONE at 49 cycles), 0.1 ns bridges, DAC settling in 2 ns.
+     - ``logic`` bench with a comparator delay of 0.25 ns + 0.225 u.ns / residue; threshold
+       rows at slow.
+   * - R6
+     - A start-up bench that loads ``bias_gen`` with one unit source passes a start-up circuit
+       that lets go early on the real load.
+     - moderate
+     - The start-up bench runs the whole ``cdc`` with every bias load.
+     - ``startup`` bench: 100 ns and 100 us ramps, unit current and the three TIA outputs.
+   * - R7
+     - Noise integrated to 3 GHz is dominated by noise above the TIA's band.
+     - moderate
+     - The output noise is integrated over the band and divided by the midband
+       transimpedance; 0.06 u of noise is carried in the silicon threshold budget.
+     - ``noise`` bench; the integration is tested on a lone resistor against 4kT/R.
+   * - R8
+     - Thresholds read from one slow ramp need 10 us runs, about 28 minutes of CI.
+     - moderate
+     - Each threshold is the mean of an up and a down ramp at 0.005 u/ns.
+     - ``threshold`` bench; CI prints each bench's wall time.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - All twelve pixels can fire together (12.8 u at the main input), beyond the three photons
+       that stability and function covered, so the positive loop could reach unity gain and
+       hold DEC high.
+     - serious
+     - The main TIA is specified up to 12.8 u, with the positive loop gain below unity there
+       and a recovery time.
+     - ``stability`` prints the margin and the positive loop gain at 12.8 u; ``function`` has
+       twelve aligned photons followed 30 ns later by a lone one.
+   * - S2
+     - With no minimum reset time, calibration can run while the reference is still settling,
+       so WIDTH locks to a wrong current.
+     - serious
+     - RST_N may be released 1 us after the supply reaches 1.62 V at the earliest, and
+       ``bias_gen`` must settle within that time at every corner.
+     - ``startup`` prints the settling time after both ramps; ``function`` releases reset
+       exactly 1 us after the supply is valid.

@@ -1,0 +1,75 @@
+"""Calibration logic bench: it passes the design and catches planted slips."""
+
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CORE = ROOT / "rtl" / "cal_fsm.sv"
+
+
+def run_bench(build, core=CORE):
+    print(f"running logic-bench in {build}", flush=True)
+    return subprocess.run(
+        ["make", "-s", "-C", str(ROOT), "logic-bench", f"BUILD={build}", f"LOGIC_CORE={core}"],
+        capture_output=True, text=True, timeout=600,
+    )
+
+
+def failures(output):
+    lines = output.strip().splitlines()
+    match = re.fullmatch(r"failures = (\d+)", lines[-1])
+    assert match, f"last line is not the figure: {lines[-1]!r}"
+    return int(match.group(1))
+
+
+def failed_cases(output):
+    return {line.split()[1].rstrip(":") for line in output.splitlines() if line.startswith("FAIL ")}
+
+
+def mutant(tmp_path, old, new):
+    text = CORE.read_text()
+    assert old in text
+    path = tmp_path / "cal_fsm.sv"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_design_passes(tmp_path):
+    result = run_bench(tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert failures(result.stdout) == 0
+    passed = [line for line in result.stdout.splitlines() if line.startswith("PASS ")]
+    assert len(passed) == 21
+    assert not failed_cases(result.stdout)
+
+
+def test_inverted_threshold_decision_fails(tmp_path):
+    core = mutant(tmp_path, "<= one_sync[1];", "<= !one_sync[1];")
+    result = run_bench(tmp_path / "build", core)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert failures(result.stdout) > 0
+    assert {"centring_a", "slow_a", "end_codes_a"} <= failed_cases(result.stdout)
+    assert "reset_values" not in failed_cases(result.stdout)
+
+
+def test_inverted_width_decision_fails(tmp_path):
+    core = mutant(tmp_path, "WIDTH_DECIDE && done_sync[1]", "WIDTH_DECIDE && !done_sync[1]")
+    result = run_bench(tmp_path / "build", core)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert {"width_slow", "width_fast", "width_top", "width_bottom"} <= failed_cases(result.stdout)
+
+
+def test_missing_source_fails(tmp_path):
+    result = run_bench(tmp_path, tmp_path / "missing.sv")
+    assert result.returncode != 0
+    assert "failures = " not in result.stdout
+
+
+def test_garbled_output_is_refused():
+    for text in ["", "PASS hold: TRIM_ONE 16\n", "failures = \n", "failures = 0\nextra\n"]:
+        try:
+            failures(text)
+        except (AssertionError, IndexError):
+            continue
+        raise AssertionError(f"accepted {text!r}")
