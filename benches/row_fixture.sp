@@ -5,6 +5,10 @@
 .include $ROOT/spice/coincidence_row.sp
 .include $ROOT/benches/spad_model.sp
 
+* Keep the normal truncation tolerance, which XSPICE would cut to 1. The only A devices
+* here are logic bridges and d_cosim, which have no analog state to integrate.
+.option xtrtol=7
+
 * supply: 100 ns ramp through 1 ohm
 Vdd vdd_source 0 pwl(0 0 100n {vdd})
 Rdd vdd_source vdd 1

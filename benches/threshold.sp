@@ -28,7 +28,7 @@ Emeter meter_source 0 sum 0 1
 * ramp into SUM in units of the measured unit current
 Bramp sum 0 I = -v(ramp) * i(Vunit)
 
-.tran 0.05n {stop_time}
+.tran 1n {stop_time}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,0 +1,70 @@
+Design notes
+============
+
+Each design failure met while building the row is listed here with its cause and fix. Figures
+are from schematic simulations with ``signoff sim`` unless a note says otherwise.
+
+TIA
+---
+
+Low gain from IN to the gate of M1
+   With the common-gate device XM2 at L = 0.15 um, its output resistance loaded node G. The
+   gain from IN to G was about 9 and Z_in(0) was 345 Ohm. XM2 was lengthened to 0.35 um.
+
+Source follower gain of 0.55
+   The PMOS follower had its well at VDD, and its current source was in triode. The follower
+   now sits in its own well tied to OUT, is wider, and runs at 50 uA. This also removed the
+   negative V_DS - V_DSAT of the current source at slow (-7 mV) and fast (-58 mV).
+
+Input stage in triode at slow
+   At slow, XM1 needed 1.04 V of V_SG, which left XM2 75 mV of V_DS. Z_in(0) rose to 2.3 kOhm
+   and the STROBE decision of the core failed. XM1 was widened to W = 5 um, its floor current
+   (XM5) lowered to 90 uA and XR2 shortened.
+
+Margin at 3.8 u
+   After XM1 was widened, the main TIA at 3.8 u kept only 54.7 deg at fast. XR1 was cut from
+   30 to 22 kOhm, which gives 61.4 deg.
+
+Loop break point
+   The drain of XM1 and the source of XM2 both sit on IN inside the block, so a double
+   injection at the IN port measures no loop gain. A 0.5 kOhm resistor (XR3) between them is
+   the test point, and the stability bench solves for its conductance from both injections.
+
+Comparator
+----------
+
+Offset against the second stage
+   With a semi-latch ratio of 0.6 the first stage had too little gain against the mismatch of
+   the second stage. The systematic offset was -0.061 u at slow, so a residue of -0.05 u
+   never switched. A ratio of 0.8 gives -0.030 u and 3.5 ns at one step of overdrive.
+
+Calibration logic
+-----------------
+
+Crossing at 16.7 steps with the slow comparator model
+   With the comparator delay model of the plan (0.25 ns + 0.225 u.ns / residue) a threshold
+   exact at 16.7 steps ends at code 16, not 17. The last trial has a residue of 0.2 step
+   (0.01 u), which the model resolves in 22.75 ns, more than the 18 ns left of a two-cycle
+   trial after the DAC settles. A crossing within about 0.26 step of the midpoint between two
+   codes can end at either code, so the worst residue is 0.76 step (0.038 u) instead of
+   0.5 step. This stays well inside the 0.2 u threshold row. Three cycles a trial would
+   resolve it (CAL_DONE at 59 cycles) but is not taken, because the calibration logic keeps
+   two cycles a trial. The logic bench keeps the case as a listed miss.
+
+Tools
+-----
+
+``vlnggen`` and SystemVerilog sources
+   ``vlnggen`` names its library after a source ending in ``.v`` only, and exits 0 when
+   Verilator fails. The make target renames the library and checks that it exists.
+
+d_cosim delay
+   d_cosim has a ``delay`` parameter of its own, 1 ns by default, besides the bridges. The row
+   sets it to 0.1 ns.
+
+Simulation time of the whole row
+   The first whole-row run took about 25 minutes for 2.2 us. XSPICE cut the truncation
+   tolerance to 1 for the A devices, and a print step of 0.05 ns capped every time step at
+   50 ps. The row now sets ``xtrtol=7``, because its only A devices are logic bridges and
+   d_cosim, and caps the step at 1 ns, which brings the function bench to about 8 minutes at
+   tt.
