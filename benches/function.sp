@@ -6,7 +6,7 @@ Function of the whole row after calibration
 .include $ROOT/benches/row_fixture.sp
 .include $ROOT/benches/stimulus/function_triggers.inc
 
-.tran 1n {stop_time}
+.tran 0.25n {stop_time}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -6,7 +6,7 @@ TIA loop gain by double injection
 .subckt rig SUM IN_ONE IN_STROBE ENA ENB C0 C1 C2 C3 C4 VDD VSS
 Xbias VBN VBD VBT VBC VSS VSS VSS VSS VDD VDD VSS bias_gen
 Xcal SUM VSS VSS VBN VDD VSS cal_inject
-Csum SUM VSS 0.5p
+XCsum SUM VSS sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
 Xpix0 SUM ENA VBN VSS unit_source
 Xpix1 SUM ENA VBN VSS unit_source
 Xpix2 SUM ENA VBN VSS unit_source

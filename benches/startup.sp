@@ -46,7 +46,7 @@ set wr_vecnames
 option numdgt=7
 run
 wrdata startup.dat v(vdd_fast) v(vdd_slow) i(vmeter_fast) i(vmeter_slow)
-+ v(xfast.xcdc.xcore.out_main) v(xfast.xcdc.xcore.out_one) v(xfast.xcdc.xcore.out_strobe)
-+ v(xslow.xcdc.xcore.out_main) v(xslow.xcdc.xcore.out_one) v(xslow.xcdc.xcore.out_strobe)
++ v(xfast.xcdc.out_main) v(xfast.xcdc.out_one) v(xfast.xcdc.out_strobe)
++ v(xslow.xcdc.out_main) v(xslow.xcdc.out_one) v(xslow.xcdc.out_strobe)
 .endc
 .end

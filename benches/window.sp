@@ -1,12 +1,12 @@
 Coincidence window and latency after calibration
 .option num_threads=1
 
-* reset released 1 us after the supply reaches 1.62 V
-.param release={100n*1.62/vdd + 1u}
+* reset released once the bias has settled after the 100 ns ramp
+.param release=600n
 .include $ROOT/benches/row_fixture.sp
 .include $ROOT/benches/stimulus/window_triggers.inc
 
-.tran 1n {stop_time}
+.tran 0.25n {stop_time}
 .control
 set wr_singlescale
 set wr_vecnames

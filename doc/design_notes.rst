@@ -65,6 +65,23 @@ d_cosim delay
 Simulation time of the whole row
    The first whole-row run took about 25 minutes for 2.2 us. XSPICE cut the truncation
    tolerance to 1 for the A devices, and a print step of 0.05 ns capped every time step at
-   50 ps. The row now sets ``xtrtol=7``, because its only A devices are logic bridges and
-   d_cosim, and caps the step at 1 ns, which brings the function bench to about 8 minutes at
-   tt.
+   50 ps. The row benches now set ``xtrtol=7``, because their only A devices are logic
+   bridges and d_cosim, and cap the step at 0.25 ns (see the monostable note below). The
+   threshold bench leaves out the pixel monostables, which never fire there, and keeps their
+   unit sources as the load of SUM.
+
+Pixel and output pulses
+-----------------------
+
+Output monostable missed triggers at large time steps
+   With the time step capped at 1 ns the ONE monostable missed two of seven triggers in the
+   function sequence at tt: the arm latch fell in the same step as TRIG rose while Q stayed
+   low. With a cap of 0.25 ns or less every trigger fired. The arm and set path races, so the
+   result depends on the step.
+
+Twelve aligned pulses were 18 % short
+   When twelve pixels fire together, the drain of every delay cell's starving device jumps
+   from 0 to about 1.7 V, and its gate-drain capacitance lifts the shared VBD from 1.18 V to
+   1.29 V at tt. The twelve pulses lasted 1.84 ns against 2.24 ns for a lone pulse, and three
+   aligned pulses 2.10 ns. The function bench prints every pixel pulse (``pulse_ns``), which
+   showed it.

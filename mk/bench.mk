@@ -17,3 +17,9 @@ stimulus:
 
 test:
 	python3 -m pytest -q tests
+
+# Run the whole row at tt and print its decisions
+.PHONY: row
+row: all
+	signoff sim signoff/coincidence.toml function --corner tt
+	@cat $(BUILD)/signoff/coincidence.sim.function/spec/function/tt/post.log

@@ -16,7 +16,7 @@ def run(settle_ns=300.0, final_ua=20.0, sign=-1):
         table[f"v(vdd_{ramp})"] = supply
         table[f"i(vmeter_{ramp})"] = sign * current
         for index, output in enumerate(startup.OUTPUTS):
-            table[f"v(x{ramp}.xcdc.xcore.{output})"] = numpy.full_like(time, 0.8 + 0.1 * index)
+            table[f"v(x{ramp}.xcdc.{output})"] = numpy.full_like(time, 0.8 + 0.1 * index)
     return table
 
 

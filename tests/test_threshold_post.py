@@ -23,7 +23,7 @@ def comparator(time_ns, ramp, level, hysteresis, delay_ns, invert=False):
     return synthetic.VDD * shifted
 
 
-def run(levels=None, done_ns=1990.0, delay_ns=1.0, hysteresis=0.01, invert=False):
+def run(levels=None, done_ns=1400.0, delay_ns=1.0, hysteresis=0.01, invert=False):
     levels = levels or {("one", False): 0.8, ("strobe", False): 1.1, ("one", True): 0.52, ("strobe", True): 1.47}
     stop = schedule.threshold_stop_ns()
     time_ns = numpy.arange(0.0, stop, STEP_NS)
@@ -33,7 +33,7 @@ def run(levels=None, done_ns=1990.0, delay_ns=1.0, hysteresis=0.01, invert=False
     for name in ("one", "strobe"):
         before = comparator(time_ns, ramp, levels[(name, False)], hysteresis, delay_ns, invert)
         after = comparator(time_ns, ramp, levels[(name, True)], hysteresis, delay_ns, invert)
-        table[f"v(xrow.dec_{name})"] = numpy.where(time_ns > done_ns, after, before)
+        table[f"v(dec_{name})"] = numpy.where(time_ns > done_ns, after, before)
     return table
 
 
@@ -71,4 +71,4 @@ def test_threshold_outside_the_ramp_fails():
 
 def test_cal_done_during_a_trimmed_ramp_fails():
     with pytest.raises(MeasureError):
-        threshold.figures(run(done_ns=2250.0))
+        threshold.figures(run(done_ns=1600.0))

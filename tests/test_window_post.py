@@ -9,7 +9,7 @@ from waveform import MeasureError
 def run(limit_ns=2.3, latency_ns=1.2, fail=None, strobe=True):
     """Pairs give STROBE up to limit_ns of skew; fail = (skew, order) drops one more."""
     builder = synthetic.Builder(schedule.window_stop_ns())
-    builder.step("v(cal_done)", 1600.0)
+    builder.step("v(cal_done)", 1200.0)
     pixels = {pixel: [] for pixel in range(schedule.PIXELS)}
     strobes = []
     for index, (start, skew, lead, trail) in enumerate(schedule.window_pairs()):

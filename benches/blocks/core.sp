@@ -8,7 +8,7 @@ Xbias VBN VBD VBT VBC 0 0 0 0 vdd vdd 0 bias_gen
 
 * main input network
 Xcal sum 0 0 VBN vdd 0 cal_inject
-Csum sum 0 0.5p
+XCsum sum 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
 Vsense sum pix 0
 Xpix0 pix en_a VBN 0 unit_source
 Xpix1 pix en_b VBN 0 unit_source

@@ -15,6 +15,7 @@ NS = 1e-9
 SUPPLY_RAMP_NS = 100.0
 RESET_AFTER_VALID_NS = 1000.0
 EVENTS_START_NS = 1800.0
+WINDOW_START_NS = 1300.0
 
 # trigger shape at the SPAD model input
 TRIGGER_WIDTH_NS = 5.0
@@ -32,7 +33,6 @@ WINDOW_SLOT_NS = 25.0
 
 # threshold bench
 THRESHOLD_NOMINAL = {"one": 0.5, "strobe": 1.5}
-THRESHOLD_RESET_RELEASE_NS = 1500.0
 
 
 def function_events():
@@ -67,7 +67,7 @@ def window_pairs():
         first = index % PIXELS
         second = (index + PIXELS // 2) % PIXELS
         for order, (lead, trail) in enumerate(((first, second), (second, first))):
-            start = EVENTS_START_NS + (2 * index + order) * WINDOW_SLOT_NS
+            start = WINDOW_START_NS + (2 * index + order) * WINDOW_SLOT_NS
             pairs.append((start, skew, lead, trail))
     return pairs
 
@@ -81,11 +81,11 @@ def threshold_ramps():
     ramps = []
     plan = [
         # untrimmed: wide and faster, in reset with codes 16
-        ("one", False, 1000.0, 0.9, 0.02),
-        ("strobe", False, 1230.0, 0.9, 0.02),
+        ("one", False, 350.0, 0.9, 0.02),
+        ("strobe", False, 580.0, 0.9, 0.02),
         # trimmed: narrow at 0.005 u/ns, after CAL_DONE
-        ("one", True, 2200.0, 0.25, 0.005),
-        ("strobe", True, 2450.0, 0.25, 0.005),
+        ("one", True, 1550.0, 0.25, 0.005),
+        ("strobe", True, 1800.0, 0.25, 0.005),
     ]
     for name, trimmed, start, span, slope in plan:
         centre = THRESHOLD_NOMINAL[name]

@@ -41,7 +41,7 @@ def figures(table):
         values.append(("settle_ns", settle_time(time, supply, current) / NS))
     for ramp in RAMPS:
         for output in OUTPUTS:
-            values.append((f"{output}_v", waveform.column(table, f"v(x{ramp}.xcdc.xcore.{output})")[-1]))
+            values.append((f"{output}_v", waveform.column(table, f"v(x{ramp}.xcdc.{output})")[-1]))
     return values
 
 

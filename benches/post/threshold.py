@@ -11,7 +11,7 @@ import waveform  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 
 NS = 1e-9
-DECISION = {"one": "v(xrow.dec_one)", "strobe": "v(xrow.dec_strobe)"}
+DECISION = {"one": "v(dec_one)", "strobe": "v(dec_strobe)"}
 
 
 def crossing_level(table, half, name, start_ns, stop_ns, rising):
