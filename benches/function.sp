@@ -1,8 +1,8 @@
 Function of the whole row after calibration
 .option num_threads=1
 
-* reset released 1 us after the supply reaches 1.62 V
-.param release={100n*1.62/vdd + 1u}
+* reset released 1 us after the supply ramp ends, the minimum reset time
+.param release=1.1u
 .include $ROOT/benches/row_fixture.sp
 .include $ROOT/benches/stimulus/function_triggers.inc
 

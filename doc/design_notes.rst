@@ -76,12 +76,27 @@ Pixel and output pulses
 Output monostable missed triggers at large time steps
    With the time step capped at 1 ns the ONE monostable missed two of seven triggers in the
    function sequence at tt: the arm latch fell in the same step as TRIG rose while Q stayed
-   low. With a cap of 0.25 ns or less every trigger fired. The arm and set path races, so the
-   result depends on the step.
+   low. With a cap of 0.25 ns or less every trigger fired. The arm latch was cleared by Q, so
+   a short rise on Q could clear it without setting the pulse latch. The arm latch is now
+   cleared by the delay output DOUT (or EN low), so SETN stays low from the TRIG edge until
+   the pulse ends. Every trigger then fires at caps of 1 ns, 0.25 ns and 0.02 ns, at tt, slow
+   and fast. Note that a TRIG already high when EN rises no longer fires, so a DEC_ONE high
+   at the rise of CAL_DONE gives no ONE pulse.
 
 Twelve aligned pulses were 18 % short
    When twelve pixels fire together, the drain of every delay cell's starving device jumps
    from 0 to about 1.7 V, and its gate-drain capacitance lifts the shared VBD from 1.18 V to
    1.29 V at tt. The twelve pulses lasted 1.84 ns against 2.24 ns for a lone pulse, and three
    aligned pulses 2.10 ns. The function bench prints every pixel pulse (``pulse_ns``), which
-   showed it.
+   showed it. The delay cell now steers its starving current between the timing node and a
+   dummy branch to VDD (XN4, driven by a local inverter), so the starving device stays
+   saturated with a still drain. Twelve aligned pulses are then within 0.16 % of a lone pulse
+   at every corner (0.02 ns step) and VBD moves by less than 1.1 mV. The cost is a static
+   starving current: 246 uA for the 18 cells at code 16 at tt.
+
+Delay range after the steering change
+   Without the kick the delay was 17 % longer, and the WIDTH range per corner shrank to about
+   2.0 against a reference spread of about 13 %, so code 31 at slow reached only 8.44 ns. The
+   timing capacitor was cut from 30 fF to about 17 fF, the output inverter's trip point was
+   lowered, the VBD DAC unit widened by 5 %, and the starving device and the VBD diodes went
+   from W = 1 to W = 2 at L = 3 to restore 160 mV of headroom at code 31 at fast.

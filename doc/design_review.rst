@@ -98,7 +98,10 @@ Cases of the second review
      - With no minimum reset time, calibration can run while the reference is still settling,
        so WIDTH locks to a wrong current.
      - serious
-     - RST_N may be released 1 us after the supply reaches 1.62 V at the earliest, and
-       ``bias_gen`` must settle within that time at every corner.
-     - ``startup`` prints the settling time after both ramps; ``function`` releases reset
-       exactly 1 us after the supply is valid.
+     - RST_N may be released 1 us after the supply has reached its final level at the
+       earliest, and ``bias_gen`` must settle within that time at every corner. The supply
+       counts from its final level, not from 1.62 V, because the reference and the delay cells
+       follow the supply while it still rises (0.3 % and 1.1 % per 18 mV at tt), so a width
+       locked during the ramp would drift.
+     - ``startup`` prints the settling time after both ramps (own row ``startup_settle``);
+       ``function`` releases reset exactly 1 us after its 100 ns ramp ends.

@@ -59,54 +59,54 @@ XD0 VBD VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=46.3 L=1 ad=13.427 as=13.427 p
 * WIDTH bit 0
 XW0 VBD WB0 NB0 VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * series switch, on while the bit is high, widened with the bit to drop under 50 mV
-XB0_1 NB0 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-* one step of 3.5 % of the base current, repeated as separate instances so the bits stay binary
+XB0_1 NB0 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+* one step of 2.8 % of the base current, repeated as separate instances so the bits stay binary
 
 * WIDTH bit 1
 XW1 VBD WB1 NB1 VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB1_1 NB1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XB1_2 NB1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XB1_1 NB1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB1_2 NB1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 
 * WIDTH bit 2
 XW2 VBD WB2 NB2 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB2_1 NB2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XB2_2 NB2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XB2_3 NB2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XB2_4 NB2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XB2_1 NB2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB2_2 NB2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB2_3 NB2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB2_4 NB2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 
 * WIDTH bit 3
 XW3 VBD WB3 NB3 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XB3_1 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XB3_2 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XB3_3 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XB3_4 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XB3_5 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XB3_6 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XB3_7 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XB3_8 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XB3_1 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB3_2 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB3_3 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB3_4 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB3_5 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB3_6 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB3_7 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB3_8 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 
 * WIDTH bit 4
 XW4 VBD WB4 NB4 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XB4_1 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XB4_2 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XB4_3 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XB4_4 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XB4_5 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XB4_6 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XB4_7 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XB4_8 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XB4_9 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XB4_10 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XB4_11 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XB4_12 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XB4_13 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XB4_14 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XB4_15 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XB4_16 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XB4_1 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB4_2 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB4_3 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB4_4 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB4_5 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB4_6 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB4_7 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB4_8 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB4_9 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB4_10 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB4_11 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB4_12 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB4_13 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB4_14 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB4_15 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB4_16 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 
 * VBD diode
-XND1 VBD VBD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND2 VBD VBD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND3 VBD VBD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XND1 VBD VBD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XND2 VBD VBD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XND3 VBD VBD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * three copies of the starving device, so VBD settles within two clock cycles
 .ends bias_gen

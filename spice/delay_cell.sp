@@ -1,19 +1,34 @@
 * Starved delay cell
 .subckt delay_cell IN OUT VBD VDD VSS
 
-* starved input stage
+* inverted input
+XP4 INB IN VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* W=1.68 turns the dummy branch back on quickly when IN falls, so the droop on S stays short
+XN5 INB IN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum, the falling INB may lag because both branches then conduct
+
+* precharge
 XP1 N1 IN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * W=2 recharges N1 within 0.1 ns so the cell clears fast
+
+* steering pair
+* The starving current is steered to VDD between pulses rather than switched off. The drain of XN2
+* then hardly moves, so twelve cells firing together do not kick the shared VBD.
 XN1 N1 IN S VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* W=1 L=0.15 is a switch, the starving device below sets the current
-XN2 S VBD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* W=1 L=3 runs at 0.4 V overdrive with little overlap, so switching neighbours barely move VBD
-XC1 N1 VSS sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7
-* 30 fF swamps the corner-dependent junction and gate load
+* timing branch, W=1 L=0.15 is a switch and the starving device sets the current
+XN4 VDD INB S VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* same size as XN1, so S sits at the same source-follower level whichever branch conducts
+
+* starving device
+XN2 S VBD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W=2 lowers V_DSAT so S clears it by 0.15 V at the trip point at code 31, L=3 for matching
+XC1 N1 VSS sky130_fd_pr__cap_mim_m3_1 W=2.7 L=2.7
+* 17 fF swamps the corner-dependent junction and gate load
 
 * output inverter
-XP2 OUT N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* lvt keeps the trip point near mid-supply at slow, so the delay stays flat over corners
-XN3 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* W=1 balances the W=2 PMOS
+XP2 OUT N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* weak so the trip point sits low, lvt so it still switches at slow
+XN3 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* W=3 pulls the trip point towards the NMOS threshold, so the N1 swing grows at fast and shrinks at slow
+* and partly cancels the spread of the reference current
 .ends delay_cell

@@ -49,7 +49,7 @@ and the stimulus, runs `signoff run` on each configuration in `signoff/`, prints
 |---|---|---|
 | TRIG0..TRIG11 | in | pixel triggers, a rising edge starts a 2.5 ns unit pulse |
 | CLK | in | 100 MHz calibration clock |
-| RST_N | in | reset, low active; release it at least 1 us after VDD reaches 1.62 V |
+| RST_N | in | reset, low active; release it at least 1 us after VDD has reached its final level |
 | ONE | out | 2.5 ns pulse for one or more photons, valid after CAL_DONE |
 | STROBE | out | 2.5 ns pulse for two or more photons within the window, valid after CAL_DONE |
 | CAL_DONE | out | calibration finished |
