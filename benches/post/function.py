@@ -100,12 +100,6 @@ def figures(table):
     return result
 
 
-def measure():
-    path = os.path.join(waveform.run_dir(), "function.dat")
-    print(f"reading {path}", flush=True)
-    for name, value in figures(waveform.read_table(path)):
-        waveform.emit(name, value)
-
 
 if __name__ == "__main__":
-    waveform.main(measure)
+    waveform.main("function.dat", figures)

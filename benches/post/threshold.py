@@ -61,12 +61,6 @@ def figures(table):
     return values
 
 
-def measure():
-    path = os.path.join(waveform.run_dir(), "threshold.dat")
-    print(f"reading {path}", flush=True)
-    for name, value in figures(waveform.read_table(path)):
-        waveform.emit(name, value)
-
 
 if __name__ == "__main__":
-    waveform.main(measure)
+    waveform.main("threshold.dat", figures)

@@ -99,10 +99,13 @@ def emit(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def main(measure):
-    """Run a post script's measure() and turn a MeasureError into a non-zero exit."""
+def main(file_name, figures):
+    """Print the figures of the table that a deck wrote; a MeasureError gives a non-zero exit."""
+    path = os.path.join(run_dir(), file_name)
+    print(f"reading {path}", flush=True)
     try:
-        measure()
+        for name, value in figures(read_table(path)):
+            emit(name, value)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr, flush=True)
         sys.exit(1)

@@ -68,12 +68,6 @@ def figures(table):
     return [("window_ns", window)] + [("latency_ns", latency) for _skew, seen, latency in results if seen]
 
 
-def measure():
-    path = os.path.join(waveform.run_dir(), "window.dat")
-    print(f"reading {path}", flush=True)
-    for name, value in figures(waveform.read_table(path)):
-        waveform.emit(name, value)
-
 
 if __name__ == "__main__":
-    waveform.main(measure)
+    waveform.main("window.dat", figures)
