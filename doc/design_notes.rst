@@ -94,6 +94,14 @@ Twelve aligned pulses were 18 % short
    at every corner (0.02 ns step) and VBD moves by less than 1.1 mV. The cost is a static
    starving current: 246 uA for the 18 cells at code 16 at tt.
 
+Pixel pulses 5 % short at slow (open)
+   The width search compares the replica of four delay cells with one clock period, but the
+   WIDTH_START and WIDTH_DONE paths add the logic-boundary buffers and bridges to the replica.
+   The lock therefore lands about 0.5 ns short of 10 ns, and the pixel pulses are 2.32 to
+   2.39 ns at slow against 2.375 ns (tt 2.42 to 2.49 ns, fast 2.39 to 2.47 ns). The window
+   and latency rows still hold at every corner. A fix must take the interface delay out of
+   the comparison, for example by launching and sampling the replica through matched cells.
+
 Delay range after the steering change
    Without the kick the delay was 17 % longer, and the WIDTH range per corner shrank to about
    2.0 against a reference spread of about 13 %, so code 31 at slow reached only 8.44 ns. The

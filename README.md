@@ -22,7 +22,38 @@ bias_gen -> VBN (unit sources), VBD (delay cells, trimmed by WIDTH), VBT (TIAs),
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic (no layout is drawn yet), run by `signoff run
+signoff/coincidence.toml` in CI at the three corners of the specification: tt (1.8 V, 27 C),
+slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). The threshold
+rows run at slow with 16 mismatch samples at -20 C and 85 C. `signoff/pending` lists what is not
+met yet.
+
+| row | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| function (function_typical at tt) | 0 wrong events | 0 | 0 | 0 | function |
+| CAL_DONE after reset release | 64 cycles | 49 | 49 | 49 | function |
+| supply current, no photons | 3 mA | 1.39 mA | | | function |
+| pixel pulse width (own row) | 2.375 to 2.625 ns | 2.42 to 2.49 | 2.32 to 2.39 (unmet) | 2.39 to 2.47 | function |
+| coincidence window | 1.5 to 3.5 ns | 2.0 | 1.6 | 1.9 | window |
+| latency, second current edge to STROBE | 2.5 ns | 1.67 | 2.13 | 1.52 | window |
+| ONE threshold error after trim | +-0.2 u | | -0.030 to +0.036 | | threshold, 2 x 16 samples |
+| STROBE threshold error after trim | +-0.2 u | | -0.060 to +0.058 | | threshold, 2 x 16 samples |
+| ONE / STROBE error before trim (printed) | | | -0.66 to +0.51 / -0.33 to +0.79 | | threshold, 2 x 16 samples |
+| phase margin, main TIA (0.8 u, 3.8 u) | 55 deg | 62.4 | 83.3 | 61.8 | stability |
+| phase margin, ONE replica (codes 0, 31) | 55 deg | 71.0 | 80.8 | 73.2 | stability |
+| phase margin, STROBE replica (codes 0, 31) | 55 deg | 65.7 | 79.5 | 66.8 | stability |
+| phase margin, main TIA at 12.8 u (own row) | 55 deg | 102.9 | 126.7 | 69.4 | stability |
+| positive loop gain at 12.8 u (own row) | 1 | 0.018 | 0.002 | 0.33 | stability |
+| TIA recovery after 12 units (own row) | 10 ns | 6.0 | 6.6 | 5.5 | tia |
+| unit current after 100 ns and 100 us ramps | 5 uA | 21.1 | 19.5 | 23.1 | startup |
+| bias settling after the supply's final level (own row) | 1000 ns | 272 | 279 | 251 | startup |
+| input-referred noise (stretch) | 0.5 uA | 0.34 | 0.30 | 0.36 | noise |
+| logic bench failures | 0 | 0 | | | logic |
+
+Each cell gives the worst value of that corner. The run's own table is
+`build/signoff/coincidence/spec/table.md`. The whole CI run took about 55 minutes on 8 cores,
+over the 30 minutes it aims at: the window bench alone takes about 35 minutes a corner, and the
+threshold bench 32 runs of 5 minutes.
 
 ## Set-up
 
