@@ -38,6 +38,14 @@ Offset against the second stage
    the second stage. The systematic offset was -0.061 u at slow, so a residue of -0.05 u
    never switched. A ratio of 0.8 gives -0.030 u and 3.5 ns at one step of overdrive.
 
+Comparator output swing at slow and fast
+   The block run ``benches/blocks/comparator.sp`` drives the comparator with the TIA's real
+   output levels at +-0.5 u about a threshold. DEC swings from 0 to 1.62 V at slow and from
+   0 to 1.98 V at fast, rail to rail, through the second stage and inverters. The input pair
+   keeps 78 mV or more of V_DS - V_DSAT at slow, and the tail, diode loads and second stage
+   0.32 V or more. The latch and second-stage devices on the decided side are in triode, as
+   expected once DEC has switched.
+
 Calibration logic
 -----------------
 
