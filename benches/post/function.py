@@ -100,6 +100,5 @@ def figures(table):
     return result
 
 
-
 if __name__ == "__main__":
     waveform.main("function.dat", figures)

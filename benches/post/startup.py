@@ -45,6 +45,5 @@ def figures(table):
     return values
 
 
-
 if __name__ == "__main__":
     waveform.main("startup.dat", figures)

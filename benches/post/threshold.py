@@ -61,6 +61,5 @@ def figures(table):
     return values
 
 
-
 if __name__ == "__main__":
     waveform.main("threshold.dat", figures)

@@ -68,6 +68,5 @@ def figures(table):
     return [("window_ns", window)] + [("latency_ns", latency) for _skew, seen, latency in results if seen]
 
 
-
 if __name__ == "__main__":
     waveform.main("window.dat", figures)
