@@ -78,6 +78,33 @@ Simulation time of the whole row
    threshold bench leaves out the pixel monostables, which never fire there, and keeps their
    unit sources as the load of SUM.
 
+Bias and current sources
+------------------------
+
+Start-up device never released
+   The start-up pull-up beat the sense device, so the start-up path kept drawing about 2.5 uA
+   from the mirror gate and the unit read 25 % high at fast. The sense device is now an lvt
+   W = 2 and the pull-up a pfet_01v8 W = 0.42 L = 10.
+
+Delay spread over corners too wide for the trim
+   With a pfet_01v8 output inverter in the delay cell the trip point fell at slow, and the
+   delay spread over corners was 2.0 times. An lvt output inverter flattened the cell, and a
+   V_GS over R reference (spread about 1.1 times) replaced the beta multiplier.
+
+WIDTH steps uneven
+   Series switches of W = 1 L = 0.35 starved the MSB of the VBD DAC, so the step from code 15
+   to 16 was 0.7 %. The switches now widen with the bit. Binary widths of one device did not
+   track either, because a narrow PMOS carries more current per um, so every bit is now made
+   of separate unit devices.
+
+Mirror gate too slow
+   With L = 3 mirrors the reference gate carried about 13 pF (a 130 ns time constant) and
+   recovered slowly from switching kicks. L = 1 cut it to about 1.6 pF.
+
+Ringing in the source bench
+   The trapezoidal method rang in the currents through the bench's ideal sources, so
+   ``benches/blocks/sources.sp`` uses ``method=gear``.
+
 Pixel and output pulses
 -----------------------
 
