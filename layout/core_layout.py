@@ -1,0 +1,506 @@
+"""Coincidence core layout"""
+
+import argparse
+import math
+import sys
+import time
+from pathlib import Path
+
+import klayout.db as db
+
+import devices
+import router
+from devices import GRID
+from netlist import Netlist, schematic_text
+
+SOURCES = ["spice/tia.sp", "spice/comparator.sp", "spice/core.sp"]
+TOP = "core"
+
+# The replicas sit about the main TIA, outermost first
+CENTROID = ["one", "strobe", "main"]
+# Matched pairs inside each comparator, drawn A B B A between dummies
+COMPARATOR_PAIRS = [("XM1", "XM2"), ("XM3", "XM5"), ("XM4", "XM6")]
+# Nets whose wiring sets the speed; they are routed first
+CRITICAL = ["IN", "OUT_MAIN", "main.G", "main.ND", "main.Y", "main.D"]
+SUPPLIES = {"VDD", "VSS"}
+
+FINGER_MAX = 4000          # nm of width in one finger
+FINGER_MIN = 420           # the narrowest finger that every MOS model bins
+SEGMENT_MAX = 5000         # nm of one resistor stripe
+# Magic takes 80 nm of each end into the contact, and its body must stay 0.35 um long
+RESISTOR_HALF_MIN = 1000
+ROW_MARGIN = 3 * GRID      # routing room around the placement
+
+
+def nm(value_um):
+    return int(round(value_um * 1000 / 5)) * 5
+
+
+def log(text):
+    print(text, flush=True)
+
+
+# Cells
+
+def mos_cell(name, device, width, outer="source", nets=None):
+    """A MOS of the given total width, split into fingers of at most FINGER_MAX."""
+    length = nm(device.params["l"])
+    fingers = max(1, math.ceil(width / FINGER_MAX))
+    finger = int(round(width / fingers / 5)) * 5
+    if finger < FINGER_MIN:
+        raise ValueError(f"{name}: a finger of {finger} nm has no model")
+    return devices.mos(name, device.model, finger, length, fingers, *(nets or device.nets), outer=outer)
+
+
+def dummy_mos(name, device, width):
+    rail = "VDD" if device.model.startswith("pfet") else "VSS"
+    finger = min(int(round(width / max(1, math.ceil(width / FINGER_MAX)) / 5)) * 5, FINGER_MAX)
+    return devices.mos(name, device.model, max(finger, FINGER_MIN), nm(device.params["l"]), 1,
+                       rail, rail, rail, rail)
+
+
+def resistor_width(model):
+    return {"0p35": 350, "0p69": 690, "1p41": 1410}[model.rsplit("_", 1)[1]]
+
+
+def segments(length):
+    count = max(1, math.ceil(length / SEGMENT_MAX))
+    part = int(length / count / 5) * 5
+    return [part] * (count - 1) + [length - part * (count - 1)]
+
+
+def is_mos(device):
+    return device.model.startswith(("nfet", "pfet"))
+
+
+def is_resistor(device):
+    return device.model.startswith("res_")
+
+
+def is_capacitor(device):
+    return device.model.startswith("cap_mim")
+
+
+def centroid_group(name, units):
+    """Cells of one matched device: halves ONE STROBE MAIN MAIN STROBE ONE between dummies.
+
+    units maps each TIA instance to its device. A device too narrow to halve is placed
+    whole, ONE MAIN STROBE, which keeps the main copy in the centre.
+    """
+    sample = units[CENTROID[-1]]
+    cells = []
+    if is_mos(sample):
+        width = nm(sample.params["w"])
+        halves = width // 2 >= FINGER_MIN
+        if halves:
+            order = CENTROID + CENTROID[::-1]
+            for position, instance in enumerate(order):
+                half = "a" if position < len(CENTROID) else "b"
+                share = width // 2 if half == "a" else width - width // 2
+                cells.append(mos_cell(f"{instance}.{name}/{half}", units[instance], share))
+        else:
+            for instance in (CENTROID[0], CENTROID[2], CENTROID[1]):
+                cells.append(mos_cell(f"{instance}.{name}", units[instance], width))
+        cells = [dummy_mos(f"{name}/dummy_left", sample, width // 2 if halves else width)] + cells + \
+                [dummy_mos(f"{name}/dummy_right", sample, width // 2 if halves else width)]
+    elif is_resistor(sample):
+        width = resistor_width(sample.model)
+        length = nm(sample.params["l"])
+        half = length // 2
+        if half >= RESISTOR_HALF_MIN:
+            order = CENTROID + CENTROID[::-1]
+            for position, instance in enumerate(order):
+                device = units[instance]
+                middle = f"{device.name}.half"
+                if position < len(CENTROID):
+                    ends, share = (device.nets[0], middle), half
+                else:
+                    ends, share = (middle, device.nets[1]), length - half
+                cells.append(devices.resistor(f"{device.name}/{position}", width, segments(share), *ends))
+            dummy = segments(half)[:1]
+        else:
+            for instance in (CENTROID[0], CENTROID[2], CENTROID[1]):
+                device = units[instance]
+                cells.append(devices.resistor(device.name, width, segments(length), *device.nets[:2]))
+            dummy = segments(length)[:1]
+        cells = [devices.resistor(f"{name}/dummy_left", width, dummy, "VSS", "VSS")] + cells + \
+                [devices.resistor(f"{name}/dummy_right", width, dummy, "VSS", "VSS")]
+    return cells
+
+
+def paired_group(block, units):
+    """Cells of a matched pair A B B A between dummies, each device in halves."""
+    first, second = units
+    width = nm(first.params["w"])
+    cells = [dummy_mos(f"{block}.{first.local}/dummy_left", first, width // 2)]
+    for device, half in ((first, "a"), (second, "a"), (second, "b"), (first, "b")):
+        share = width // 2 if half == "a" else width - width // 2
+        cells.append(mos_cell(f"{device.name}/{half}", device, share))
+    cells.append(dummy_mos(f"{block}.{first.local}/dummy_right", first, width // 2))
+    return cells
+
+
+def parallel_cells(devices_in_group):
+    """Identical parallel devices drawn two to a cell around a shared source."""
+    cells = []
+    for n in range(0, len(devices_in_group), 2):
+        pair = devices_in_group[n:n + 2]
+        device = pair[0]
+        width = nm(device.params["w"])
+        if len(pair) == 2:
+            cells.append(devices.mos(f"{device.name}+", device.model, width, nm(device.params["l"]), 2,
+                                     *device.nets, outer="drain"))
+        else:
+            cells.append(mos_cell(device.name, device, width))
+    return cells
+
+
+# Placement
+
+def extents(cell):
+    return {layer: cell.extent(layer) for layer in cell.shapes}
+
+
+def required(one, other, axis, one_well, other_well, merge=True):
+    """Smallest distance along axis from one's far edge to other's near edge, layer by layer.
+
+    With merge, implants and same-net wells may close up, since fill_gaps joins them.
+    """
+    need = -math.inf
+    near, far = (0, 2) if axis == "x" else (1, 3)
+    for layer_one, box_one in one.items():
+        for layer_other, box_other in other.items():
+            rule = None
+            if layer_one == layer_other:
+                if merge and layer_one in devices.MERGEABLE:
+                    continue
+                if merge and layer_one == "nwell" and one_well == other_well:
+                    continue
+                rule = devices.SPACING.get(layer_one)
+            else:
+                pair = (layer_one, layer_other)
+                rule = devices.CROSS.get(pair, devices.CROSS.get(pair[::-1]))
+                if "lvtn" in pair and (("lvtn" in one) and ("lvtn" in other)):
+                    rule = None
+            if rule is not None:
+                need = max(need, box_one[far] + rule - box_other[near])
+    return need
+
+
+class Row:
+    """Cells side by side on one grid row, their bottom straps aligned."""
+
+    def __init__(self, name, groups, gap=0):
+        self.name, self.groups, self.gap = name, groups, gap
+        self.placed = []
+
+    def arrange(self):
+        """Place the cells from x = 0 and return the row's own extents."""
+        self.placed = []
+        previous = None
+        for group in self.groups:
+            for n, cell in enumerate(group):
+                if previous is None:
+                    dx = -((cell.extent()[0]) // GRID) * GRID
+                else:
+                    need = required(extents(previous), extents(cell), "x", previous.well, cell.well)
+                    if n == 0:
+                        need += self.gap
+                    dx = math.ceil(need / GRID) * GRID
+                placed = cell.moved(dx, 0)
+                self.placed.append(placed)
+                previous = placed
+        return self.placed
+
+    def width(self):
+        boxes = [cell.extent() for cell in self.placed]
+        return max(b[2] for b in boxes) - min(b[0] for b in boxes)
+
+
+def layer_union(cells):
+    found = {}
+    for cell in cells:
+        for layer, shape in extents(cell).items():
+            if layer in found:
+                old = found[layer]
+                found[layer] = (min(old[0], shape[0]), min(old[1], shape[1]), max(old[2], shape[2]), max(old[3], shape[3]))
+            else:
+                found[layer] = shape
+    return found
+
+
+def row_well(cells):
+    wells = {cell.well for cell in cells if "nwell" in cell.shapes}
+    return wells.pop() if len(wells) == 1 else None
+
+
+def stack(columns, gap=GRID):
+    """Rows placed bottom to top in each column, columns side by side; returns the placed cells."""
+    placed, left = [], 0
+    for rows in columns:
+        column_cells, previous = [], None
+        for row in rows:
+            cells = row.arrange()
+            widths = row.width()
+            shift_x = left
+            if previous is None:
+                dy = -min(cell.extent()[1] for cell in cells) // GRID * GRID + GRID
+            else:
+                # Rows keep every spacing in full, since no fill joins them
+                need = required(layer_union(previous), layer_union(cells), "y", "", "", merge=False)
+                dy = math.ceil(need / GRID) * GRID
+            cells = [cell.moved(shift_x, dy) for cell in cells]
+            column_cells.extend(cells)
+            previous = cells
+        placed.extend(column_cells)
+        right = max(cell.extent()[2] for cell in column_cells)
+        left = math.ceil((right + 2 * GRID) / GRID) * GRID
+    return placed
+
+
+def fill_gaps(rows_of_cells, shapes):
+    """Join implants, lvtn and same-net wells across narrow gaps between neighbours in a row."""
+    for cells in rows_of_cells:
+        for one, other in zip(cells, cells[1:]):
+            for layer in set(one.shapes) & set(other.shapes):
+                if layer not in devices.MERGEABLE and not (layer == "nwell" and one.well == other.well):
+                    continue
+                a, b = one.extent(layer), other.extent(layer)
+                low, high = max(a[1], b[1]), min(a[3], b[3])
+                if b[0] > a[2] and b[0] - a[2] < devices.SPACING[layer] and high > low:
+                    shapes.setdefault(layer, []).append((a[2], low, b[0], high))
+
+
+# Routing
+
+def terminals(cells, grid, reserved):
+    """For each net, one grid point a pin; each point is kept for its net."""
+    by_net = {}
+    used_columns = {}
+    for cell in cells:
+        taken = set()
+        for pin in cell.pins:
+            if pin.fixed:
+                choices = list(pin.fixed)
+            else:
+                choices = []
+                for x1, y1, x2, y2 in pin.areas:
+                    row = (y1 + y2) // 2
+                    first = math.ceil((x1 + 160) / GRID) * GRID
+                    for x in range(first, x2 - 160 + 1, GRID):
+                        choices.append((x, row))
+            if not choices:
+                raise RuntimeError(f"{cell.name}: the pin {pin.net} reaches no grid point")
+            free = [point for point in choices if grid.at(0, *point) not in reserved]
+            if not free:
+                raise RuntimeError(f"{cell.name}: every grid point of the pin {pin.net} is taken")
+            centre = sum(x for x, _ in free) / len(free)
+            free.sort(key=lambda point: (point[0] in taken, abs(point[0] - centre)))
+            point = free[0]
+            taken.add(point[0])
+            node = grid.at(0, *point)
+            reserved[node] = pin.net
+            by_net.setdefault(pin.net, []).append((node, pin.layer))
+            used_columns.setdefault(pin.net, set()).add(point[0])
+    return by_net
+
+
+def draw_routes(grid, routes, pins, shapes, cuts):
+    for net, nodes in routes.items():
+        wide = net in SUPPLIES
+        half2, half3 = (150, 150) if wide else (100, 150)
+        for node in nodes:
+            layer, column, row = grid.place(node)
+            x, y = grid.point(node)
+            if layer == router.VERTICAL:
+                above = grid.node(layer, column, row + 1) if row + 1 < grid.rows else None
+                if above in nodes:
+                    shapes.setdefault("met2", []).append((x - half2, y - half2, x + half2, y + GRID + half2))
+                right = grid.node(layer, column + 1, row) if column + 1 < grid.columns else None
+                if right in nodes:
+                    shapes.setdefault("met2", []).append((x - half2, y - half2, x + GRID + half2, y + half2))
+                shapes.setdefault("met2", []).append(devices.around(x, y, half2))
+                if node + grid.size in nodes:
+                    cuts.add(("via2", devices.around(x, y, 100)))
+                    shapes.setdefault("met2", []).append(devices.around(x, y, 185))
+                    shapes.setdefault("met3", []).append(devices.around(x, y, 185))
+            else:
+                right = grid.node(layer, column + 1, row) if column + 1 < grid.columns else None
+                if right in nodes:
+                    shapes.setdefault("met3", []).append((x - half3, y - half3, x + GRID + half3, y + half3))
+                left = grid.node(layer, column - 1, row) if column > 0 else None
+                if right not in nodes and left not in nodes:
+                    raise RuntimeError(f"{net} has a lone metal 3 point at ({x}, {y})")
+    for net, entries in pins.items():
+        for node, layer in entries:
+            if layer == "met1":
+                x, y = grid.point(node)
+                cuts.add(("via1", devices.around(x, y, 75)))
+                shapes.setdefault("met1", []).append(devices.around(x, y, 160))
+                shapes.setdefault("met2", []).append(devices.around(x, y, 160))
+
+
+# Output
+
+def write_gds(path, shapes, cuts, labels):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(TOP)
+    for name, boxes in shapes.items():
+        index = layout.layer(*devices.LAYERS[name])
+        region = db.Region()
+        for x1, y1, x2, y2 in boxes:
+            region.insert(db.Box(x1, y1, x2, y2))
+        top.shapes(index).insert(region.merged())
+    for name, (x1, y1, x2, y2) in sorted(cuts):
+        top.shapes(layout.layer(*devices.LAYERS[name])).insert(db.Box(x1, y1, x2, y2))
+    for text, layer, (x, y) in labels:
+        number = devices.LAYERS[layer][0]
+        top.shapes(layout.layer(number, 5)).insert(db.Text(text, db.Trans(x, y)))
+    layout.write(str(path))
+    return top.bbox()
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--root", default=".", help="the project's root")
+    parser.add_argument("--out", default="build/layout", help="folder for core.gds and core.spice")
+    args = parser.parse_args()
+    root, out = Path(args.root), Path(args.root) / args.out
+    out.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+
+    # Read and flatten the core
+    netlist = Netlist([root / path for path in SOURCES])
+    ports, flat = netlist.flatten(TOP)
+    log(f"layout: {len(flat)} devices in {TOP}, wire loads left out")
+    (out / f"{TOP}.spice").write_text(schematic_text([root / path for path in SOURCES]))
+
+    # Sort the devices into matched groups, comparators and the rest
+    tia_units, comparators, loose, capacitors = {}, {}, [], []
+    for device in flat:
+        if is_capacitor(device):
+            capacitors.append(device)
+        elif device.instance in CENTROID:
+            tia_units.setdefault(device.local, {})[device.instance] = device
+        elif device.instance:
+            comparators.setdefault(device.instance, {})[device.local] = device
+        else:
+            loose.append(device)
+
+    tia_groups = {name: centroid_group(name, units) for name, units in tia_units.items()}
+    comparator_rows = []
+    for block, parts in comparators.items():
+        rows, used = [], set()
+        for first, second in COMPARATOR_PAIRS:
+            if first in parts and second in parts:
+                rows.append(paired_group(block, (parts[first], parts[second])))
+                used.update((first, second))
+        rest = [device for name, device in parts.items() if name not in used]
+        for kind in ("nfet", "pfet"):
+            cells = [mos_cell(device.name, device, nm(device.params["w"])) for device in rest
+                     if device.model.startswith(kind)]
+            if cells:
+                rows.append(cells)
+        comparator_rows.append((block, rows))
+
+    parallel = {}
+    for device in loose:
+        if is_mos(device):
+            key = (device.model, tuple(device.nets), device.params["w"], device.params["l"])
+            parallel.setdefault(key, []).append(device)
+        else:
+            raise ValueError(f"{device.name}: no placement rule for {device.model} at the top level")
+    load_groups = [parallel_cells(group) for group in parallel.values()]
+
+    cap_cells = [devices.capacitor(device.name, nm(device.params["w"]), nm(device.params["l"]), *device.nets)
+                 for device in capacitors]
+
+    # Floorplan
+    tia_rows = plan_tia_rows(tia_groups)
+    columns = [tia_rows]
+    side = []
+    for block, rows in comparator_rows:
+        side += [Row(f"{block}.{n}", [cells]) for n, cells in enumerate(rows)]
+    side += [Row(f"load{n}", [cells]) for n, cells in enumerate(load_groups)]
+    columns.append(side)
+    columns.append([Row(f"cap{n}", [[cell]]) for n, cell in enumerate(cap_cells)])
+    placed = stack(columns)
+
+    shapes, cuts = {}, set()
+    for cell in placed:
+        for layer, boxes in cell.shapes.items():
+            for shape in boxes:
+                if layer in ("licon", "mcon", "via1", "via2", "via3"):
+                    cuts.add((layer, shape))
+                else:
+                    shapes.setdefault(layer, []).append(shape)
+    rows_of_cells = []
+    for column in columns:
+        for row in column:
+            names = {cell.name for cell in row.placed}
+            rows_of_cells.append([cell for cell in placed if cell.name in names])
+    fill_gaps(rows_of_cells, shapes)
+
+    # Route
+    box = [min(cell.extent()[0] for cell in placed), min(cell.extent()[1] for cell in placed),
+           max(cell.extent()[2] for cell in placed), max(cell.extent()[3] for cell in placed)]
+    origin_x = (box[0] // GRID) * GRID - ROW_MARGIN
+    origin_y = (box[1] // GRID) * GRID - ROW_MARGIN
+    grid = router.Grid((box[2] - origin_x) // GRID + 1 + ROW_MARGIN // GRID,
+                       (box[3] - origin_y) // GRID + 1 + ROW_MARGIN // GRID, origin_x, origin_y, GRID)
+    for cell in placed:
+        for layer, area in cell.blocked:
+            index = {"met2": router.VERTICAL, "met3": router.HORIZONTAL}[layer]
+            for column in range(grid.columns):
+                for row in range(grid.rows):
+                    x, y = origin_x + column * GRID, origin_y + row * GRID
+                    if area[0] <= x <= area[2] and area[1] <= y <= area[3]:
+                        grid.blocked[grid.node(index, column, row)] = 1
+    reserved = {}
+    pins = terminals(placed, grid, reserved)
+    log(f"layout: {len(placed)} cells, {len(pins)} nets, grid {grid.columns} x {grid.rows}")
+    nets = {net: [node for node, _ in entries] for net, entries in pins.items()}
+    order = [net for net in CRITICAL if net in nets]
+    order += sorted((net for net in nets if net not in order), key=lambda net: (net in SUPPLIES, len(nets[net])))
+    routing = router.Router(grid, nets, reserved)
+    routing.run(order, report=log)
+    draw_routes(grid, routing.routes, pins, shapes, cuts)
+
+    # Label every port on metal 2 at one of its pins
+    labels = []
+    for port in ports:
+        entries = pins.get(port)
+        if not entries:
+            raise RuntimeError(f"the port {port} has no pin in the layout")
+        labels.append((port, "met2", grid.point(entries[0][0])))
+
+    bbox = write_gds(out / f"{TOP}.gds", shapes, cuts, labels)
+    area = bbox.width() * bbox.height() / 1e6
+    log(f"layout: {bbox.width() / 1000:.2f} x {bbox.height() / 1000:.2f} um, {area:.0f} um2, "
+        f"wrote {out / (TOP + '.gds')} in {time.time() - started:.0f} s")
+
+
+def plan_tia_rows(groups):
+    """Wide groups on rows of their own, narrow ones paired, the widest setting the width."""
+    sized = []
+    for name, cells in groups.items():
+        row = Row(name, [cells])
+        row.arrange()
+        sized.append((row.width(), name, cells))
+    widest = max(width for width, _, _ in sized)
+    sized.sort(reverse=True)
+    rows, waiting = [], list(sized)
+    while waiting:
+        width, name, cells = waiting.pop(0)
+        partner = next((entry for entry in waiting if entry[0] + width + 2 * GRID <= widest), None)
+        if partner:
+            waiting.remove(partner)
+            rows.append(Row(f"{name}+{partner[1]}", [cells, partner[2]], gap=GRID))
+        else:
+            rows.append(Row(name, [cells]))
+    return rows
+
+
+if __name__ == "__main__":
+    sys.exit(main())
