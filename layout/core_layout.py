@@ -192,29 +192,28 @@ class Row:
 
     def __init__(self, name, groups, gap=0):
         self.name, self.groups, self.gap = name, groups, gap
-        self.placed = []
 
     def arrange(self):
-        """Place the cells from x = 0 and return the row's own extents."""
-        self.placed = []
-        previous = None
+        """Place the cells from x = 0; a MOS may sit anywhere, other cells on grid columns."""
+        placed, previous = [], None
         for group in self.groups:
             for n, cell in enumerate(group):
+                step = GRID if cell.kind == "capacitor" else 5
                 if previous is None:
-                    dx = -((cell.extent()[0]) // GRID) * GRID
+                    dx = -(cell.extent()[0] // GRID) * GRID
                 else:
                     need = required(extents(previous), extents(cell), "x", previous.well, cell.well)
                     if n == 0:
                         need += self.gap
-                    dx = math.ceil(need / GRID) * GRID
-                placed = cell.moved(dx, 0)
-                self.placed.append(placed)
-                previous = placed
-        return self.placed
+                    dx = math.ceil(need / step) * step
+                previous = cell.moved(dx, 0)
+                placed.append(previous)
+        return placed
 
-    def width(self):
-        boxes = [cell.extent() for cell in self.placed]
-        return max(b[2] for b in boxes) - min(b[0] for b in boxes)
+
+def width_of(cells):
+    boxes = [cell.extent() for cell in cells]
+    return max(b[2] for b in boxes) - min(b[0] for b in boxes)
 
 
 def layer_union(cells):
@@ -229,33 +228,53 @@ def layer_union(cells):
     return found
 
 
-def row_well(cells):
-    wells = {cell.well for cell in cells if "nwell" in cell.shapes}
-    return wells.pop() if len(wells) == 1 else None
+class Block:
+    """Rows stacked bottom to top; its cells, and its rows for filling gaps."""
 
-
-def stack(columns, gap=GRID):
-    """Rows placed bottom to top in each column, columns side by side; returns the placed cells."""
-    placed, left = [], 0
-    for rows in columns:
-        column_cells, previous = [], None
+    def __init__(self, name, rows):
+        self.name, self.cells, self.rows = name, [], []
+        previous = None
         for row in rows:
             cells = row.arrange()
-            widths = row.width()
-            shift_x = left
             if previous is None:
-                dy = -min(cell.extent()[1] for cell in cells) // GRID * GRID + GRID
+                dy = -(min(cell.extent()[1] for cell in cells) // GRID) * GRID
             else:
                 # Rows keep every spacing in full, since no fill joins them
                 need = required(layer_union(previous), layer_union(cells), "y", "", "", merge=False)
                 dy = math.ceil(need / GRID) * GRID
-            cells = [cell.moved(shift_x, dy) for cell in cells]
-            column_cells.extend(cells)
+            cells = [cell.moved(0, dy) for cell in cells]
+            self.rows.append(cells)
+            self.cells.extend(cells)
             previous = cells
-        placed.extend(column_cells)
-        right = max(cell.extent()[2] for cell in column_cells)
-        left = math.ceil((right + 2 * GRID) / GRID) * GRID
-    return placed
+
+    def moved(self, dx, dy):
+        copy = Block(self.name, [])
+        copy.rows = [[cell.moved(dx, dy) for cell in row] for row in self.rows]
+        copy.cells = [cell for row in copy.rows for cell in row]
+        return copy
+
+    def box(self):
+        boxes = [cell.extent() for cell in self.cells]
+        return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+    def at(self, x, y):
+        """Moved so that its lower left corner lies at or just beyond (x, y), on the grid."""
+        box = self.box()
+        return self.moved(math.ceil((x - box[0]) / GRID) * GRID, math.ceil((y - box[1]) / GRID) * GRID)
+
+
+def beside(left, block, gap=0):
+    """block placed right of left, as close as the rules allow, bottoms aligned."""
+    moved = block.at(left.box()[2], left.box()[1])
+    need = max(required(layer_union(left.cells), layer_union(moved.cells), "x", "", "", merge=False), 0) + gap
+    return moved.moved(math.ceil(need / GRID) * GRID, 0)
+
+
+def above(lower, block, x=None, gap=0):
+    """block placed over lower, as close as the rules allow, at x or lower's left edge."""
+    moved = block.at(lower.box()[0] if x is None else x, lower.box()[3])
+    need = max(required(layer_union(lower.cells), layer_union(moved.cells), "y", "", "", merge=False), 0) + gap
+    return moved.moved(0, math.ceil(need / GRID) * GRID)
 
 
 def fill_gaps(rows_of_cells, shapes):
@@ -416,17 +435,42 @@ def main():
     cap_cells = [devices.capacitor(device.name, nm(device.params["w"]), nm(device.params["l"]), *device.nets)
                  for device in capacitors]
 
-    # Floorplan
-    tia_rows = plan_tia_rows(tia_groups)
-    columns = [tia_rows]
-    side = []
-    for block, rows in comparator_rows:
-        side += [Row(f"{block}.{n}", [cells]) for n, cells in enumerate(rows)]
-    side += [Row(f"load{n}", [cells]) for n, cells in enumerate(load_groups)]
-    columns.append(side)
-    columns.append([Row(f"cap{n}", [[cell]]) for n, cell in enumerate(cap_cells)])
-    placed = stack(columns)
+    # Floorplan: the TIAs on the left, then a column of comparators under the capacitors.
+    # The replica loads lie under their own capacitors, where only metal 2 reaches them.
+    tia = Block("tia", plan_tia_rows(tia_groups))
+    comparator_blocks = [Block(block, [Row(f"{block}.{n}", [cells]) for n, cells in enumerate(rows)])
+                         for block, rows in comparator_rows]
+    small = [cell for cell in cap_cells if nm(math.sqrt(cell.extent("capm")[2] * cell.extent("capm")[3]) / 1000) < 10000]
+    large = [cell for cell in cap_cells if cell not in small]
+    blocks = [tia]
+    column = beside(tia, comparator_blocks[0])
+    blocks.append(column)
+    for block in comparator_blocks[1:]:
+        column = beside(column, block)
+        blocks.append(column)
+    if small:
+        column = beside(column, Block("small_caps", [Row(cell.name, [[cell]]) for cell in small]))
+        blocks.append(column)
+    base = Block("base", [])
+    base.cells = [cell for block in blocks[1:] for cell in block.cells]
+    caps = Block("large_caps", [Row("large_caps", [[cell] for cell in large])])
+    caps = above(base, caps, x=blocks[1].box()[0], gap=GRID)
+    blocks.append(caps)
+    for group in load_groups:
+        nets = {pin.net for cell in group for pin in cell.pins}
+        cap_cell = next(cell for cell in caps.cells if cell.pins[1].net in nets)
+        plate = cap_cell.extent("capm")
+        load = Block(f"load_{cap_cell.name}", [Row(f"{cap_cell.name}.{n}", [cells]) for n, cells in
+                                                enumerate(split_row(group, plate[2] - plate[0] - 2 * GRID))])
+        box = load.box()
+        blocks.append(load.at((plate[0] + plate[2] - (box[2] - box[0])) // 2, (plate[1] + plate[3] - (box[3] - box[1])) // 2))
+    placed = [cell for block in blocks for cell in block.cells]
+    log(f"layout: blocks " + ", ".join(f"{block.name} {(block.box()[2] - block.box()[0]) / 1000:.1f} x "
+                                          f"{(block.box()[3] - block.box()[1]) / 1000:.1f}" for block in blocks))
 
+    pads = []
+    for cell in placed:
+        devices.land(cell, pads)
     shapes, cuts = {}, set()
     for cell in placed:
         for layer, boxes in cell.shapes.items():
@@ -435,12 +479,7 @@ def main():
                     cuts.add((layer, shape))
                 else:
                     shapes.setdefault(layer, []).append(shape)
-    rows_of_cells = []
-    for column in columns:
-        for row in column:
-            names = {cell.name for cell in row.placed}
-            rows_of_cells.append([cell for cell in placed if cell.name in names])
-    fill_gaps(rows_of_cells, shapes)
+    fill_gaps([row for block in blocks for row in block.rows], shapes)
 
     # Route
     box = [min(cell.extent()[0] for cell in placed), min(cell.extent()[1] for cell in placed),
@@ -482,24 +521,35 @@ def main():
 
 
 def plan_tia_rows(groups):
-    """Wide groups on rows of their own, narrow ones paired, the widest setting the width."""
+    """Wide groups on rows of their own, narrow ones paired by height, the widest setting the width."""
     sized = []
     for name, cells in groups.items():
-        row = Row(name, [cells])
-        row.arrange()
-        sized.append((row.width(), name, cells))
-    widest = max(width for width, _, _ in sized)
-    sized.sort(reverse=True)
+        placed = Row(name, [cells]).arrange()
+        box = (width_of(placed), max(cell.extent()[3] for cell in placed) - min(cell.extent()[1] for cell in placed))
+        sized.append((box[1], box[0], name, cells))
+    widest = max(width for _, width, _, _ in sized) * 1.04
+    sized.sort(key=lambda entry: (-entry[0], -entry[1]))
     rows, waiting = [], list(sized)
     while waiting:
-        width, name, cells = waiting.pop(0)
-        partner = next((entry for entry in waiting if entry[0] + width + 2 * GRID <= widest), None)
+        height, width, name, cells = waiting.pop(0)
+        partner = next((entry for entry in waiting if entry[1] + width + 2 * GRID <= widest), None)
         if partner:
             waiting.remove(partner)
-            rows.append(Row(f"{name}+{partner[1]}", [cells, partner[2]], gap=GRID))
+            rows.append(Row(f"{name}+{partner[2]}", [cells, partner[3]], gap=GRID))
         else:
             rows.append(Row(name, [cells]))
     return rows
+
+
+def split_row(cells, limit):
+    """Cells in rows no wider than limit."""
+    rows, current = [], []
+    for cell in cells:
+        if current and width_of(Row("", [current + [cell]]).arrange()) > limit:
+            rows.append(current)
+            current = []
+        current.append(cell)
+    return rows + [current] if current else rows
 
 
 if __name__ == "__main__":

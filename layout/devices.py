@@ -68,6 +68,7 @@ class Cell:
     well: str = ""           # the net of its n-well, if it has one
     blocked: list = dataclasses.field(default_factory=list)  # (router layer, box) kept free of wires
     kind: str = "mos"
+    heads: list = dataclasses.field(default_factory=list)    # resistor terminals: (pin, x, low, high)
 
     def add(self, layer, shape):
         x1, y1, x2, y2 = shape
@@ -88,6 +89,7 @@ class Cell:
         copy.pins = [Pin(pin.net, pin.layer, [shift(area, dx, dy) for area in pin.areas],
                          [(x + dx, y + dy) for x, y in pin.fixed]) for pin in self.pins]
         copy.blocked = [(layer, shift(area, dx, dy)) for layer, area in self.blocked]
+        copy.heads = [(copy.pins[self.pins.index(pin)], x + dx, low + dy, high + dy) for pin, x, low, high in self.heads]
         return copy
 
 
@@ -243,27 +245,40 @@ def resistor(name, width, segments, first, last, body_gap=480):
         cell.add("li", (x1, max(low, low2) - 80, x2, min(high, high2) + 80))
 
     terminal_heads = [heads[0][0], heads[-1][1 if len(segments) % 2 == 1 else 0]]
-    areas = []
+    half = max(width // 2 - 50, 125)
     for x, low, high in terminal_heads:
-        half = max(width // 2 - 50, 125)
         cell.add("met1", (x - half, low - 55, x + half, high + 50))
         for y in fit(low + 5, high - 5, 170, 360):
             cell.add("mcon", around(x, y, 85))
-        column = round(x / GRID) * GRID
-        row = ((low + high) // 2 // GRID) * GRID
-        if row - 160 < low + 25:
-            row += GRID
-        cell.add("met1", (min(x - half, column - 160), row - 160, max(x + half, column + 160), row + 160))
-        areas.append((column - 160, row - 160, column + 160, row + 160))
     if first == last:
         x_first, x_last = terminal_heads[0][0], terminal_heads[1][0]
         lows = [terminal_heads[0][1], terminal_heads[1][1]]
         highs = [terminal_heads[0][2], terminal_heads[1][2]]
         cell.add("met1", (min(x_first, x_last) - 125, min(lows), max(x_first, x_last) + 125, max(highs)))
-        cell.pins = [Pin(first, "met1", [areas[0]])]
+        cell.pins = [Pin(first, "met1", [])]
+        cell.heads = [(cell.pins[0], *terminal_heads[0])]
     else:
-        cell.pins = [Pin(first, "met1", [areas[0]]), Pin(last, "met1", [areas[1]])]
+        cell.pins = [Pin(first, "met1", []), Pin(last, "met1", [])]
+        cell.heads = [(pin, *head) for pin, head in zip(cell.pins, terminal_heads)]
     return cell
+
+
+def land(cell, pads):
+    """Give each resistor terminal a metal 1 pad on a grid point, clear of the pads already given."""
+    for pin, x, low, high in cell.heads:
+        column = round(x / GRID) * GRID
+        rows = range(math.ceil((low - 55 + 160) / GRID) * GRID, high + 50 - 160 + 1, GRID)
+        half = 125
+        for row in rows:
+            pad = (min(x - half, column - 160), row - 160, max(x + half, column + 160), row + 160)
+            if all(pad[0] >= other[2] + 140 or pad[2] + 140 <= other[0] or pad[1] >= other[3] + 140
+                   or pad[3] + 140 <= other[1] for other in pads):
+                break
+        else:
+            raise RuntimeError(f"{cell.name}: no room for the pad of {pin.net}")
+        pads.append(pad)
+        cell.add("met1", pad)
+        pin.areas = [(column - 160, row - 160, column + 160, row + 160)]
 
 
 # MIM capacitors
