@@ -29,7 +29,7 @@ FINGER_MIN = 420           # the narrowest finger that every MOS model bins
 SEGMENT_MAX = 5000         # nm of one resistor stripe
 # Magic takes 80 nm of each end into the contact, and its body must stay 0.35 um long
 RESISTOR_HALF_MIN = 1000
-ROW_MARGIN = 3 * GRID      # routing room around the placement
+ROW_MARGIN = GRID          # routing room around the placement
 
 
 def nm(value_um):
