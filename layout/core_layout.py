@@ -20,6 +20,9 @@ TOP = "core"
 CENTROID = ["one", "strobe", "main"]
 # Matched pairs inside each comparator, drawn A B B A between dummies
 COMPARATOR_PAIRS = [("XM1", "XM2"), ("XM3", "XM5"), ("XM4", "XM6")]
+# TIA groups from the bottom row up: the output stage beside the comparators, then the
+# devices on G, the input and the level shift; devices not named here follow in netlist order
+TIA_ROWS = ["XMPF", "XMF", "XMP2", "XM1", "XM3", "XR3", "XMPY", "XM2", "XMB2", "XM5", "XR1", "XR2", "XMB1", "XM4"]
 # Nets whose wiring sets the speed; they are routed first
 CRITICAL = ["IN", "OUT_MAIN", "main.G", "main.ND", "main.Y", "main.D"]
 SUPPLIES = {"VDD", "VSS"}
@@ -443,13 +446,15 @@ def main():
     small = [cell for cell in cap_cells if nm(math.sqrt(cell.extent("capm")[2] * cell.extent("capm")[3]) / 1000) < 10000]
     large = [cell for cell in cap_cells if cell not in small]
     blocks = [tia]
-    column = beside(tia, comparator_blocks[0])
-    blocks.append(column)
-    for block in comparator_blocks[1:]:
+    column = tia
+    for block in comparator_blocks:
         column = beside(column, block)
         blocks.append(column)
     if small:
-        column = beside(column, Block("small_caps", [Row(cell.name, [[cell]]) for cell in small]))
+        # The main TIA's capacitor sits in the middle of the column
+        ordered = sorted(small, key=lambda cell: cell.name.startswith(CENTROID[-1] + "."))
+        ordered.insert(len(ordered) // 2, ordered.pop())
+        column = beside(column, Block("small_caps", [Row(cell.name, [[cell]]) for cell in ordered]))
         blocks.append(column)
     base = Block("base", [])
     base.cells = [cell for block in blocks[1:] for cell in block.cells]
@@ -521,23 +526,18 @@ def main():
 
 
 def plan_tia_rows(groups):
-    """Wide groups on rows of their own, narrow ones paired by height, the widest setting the width."""
-    sized = []
-    for name, cells in groups.items():
-        placed = Row(name, [cells]).arrange()
-        box = (width_of(placed), max(cell.extent()[3] for cell in placed) - min(cell.extent()[1] for cell in placed))
-        sized.append((box[1], box[0], name, cells))
-    widest = max(width for _, width, _, _ in sized) * 1.04
-    sized.sort(key=lambda entry: (-entry[0], -entry[1]))
-    rows, waiting = [], list(sized)
+    """Groups in TIA_ROWS order, two neighbours sharing a row where they fit the widest."""
+    names = [name for name in TIA_ROWS if name in groups] + [name for name in groups if name not in TIA_ROWS]
+    widths = {name: width_of(Row(name, [groups[name]]).arrange()) for name in names}
+    limit = max(widths.values()) * 1.04
+    rows, waiting = [], list(names)
     while waiting:
-        height, width, name, cells = waiting.pop(0)
-        partner = next((entry for entry in waiting if entry[1] + width + 2 * GRID <= widest), None)
-        if partner:
-            waiting.remove(partner)
-            rows.append(Row(f"{name}+{partner[2]}", [cells, partner[3]], gap=GRID))
+        name = waiting.pop(0)
+        if waiting and widths[name] + widths[waiting[0]] + 2 * GRID <= limit:
+            partner = waiting.pop(0)
+            rows.append(Row(f"{name}+{partner}", [groups[name], groups[partner]], gap=GRID))
         else:
-            rows.append(Row(name, [cells]))
+            rows.append(Row(name, [groups[name]]))
     return rows
 
 

@@ -10,7 +10,7 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--layers", required=True, help="the kit's .lyp layer properties")
-    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--width", type=int, default=800)
     args = parser.parse_args()
 
     view = lay.LayoutView()
@@ -20,9 +20,12 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+
+    # Size the picture to the cell with a small border, so its aspect follows the layout
+    box = view.active_cellview().cell.dbbox().enlarged(1.0, 1.0)
     height = int(args.width * box.height() / box.width())
+    view.resize(args.width, height)
+    view.zoom_box(box)
     view.save_image(args.png, args.width, height)
     print(f"snapshot: wrote {args.png} ({args.width} x {height})")
 
