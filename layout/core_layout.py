@@ -45,14 +45,14 @@ def log(text):
 
 # Cells
 
-def mos_cell(name, device, width, outer="source", nets=None):
+def mos_cell(name, device, width):
     """A MOS of the given total width, split into fingers of at most FINGER_MAX."""
     length = nm(device.params["l"])
     fingers = max(1, math.ceil(width / FINGER_MAX))
     finger = int(round(width / fingers / 5)) * 5
     if finger < FINGER_MIN:
         raise ValueError(f"{name}: a finger of {finger} nm has no model")
-    return devices.mos(name, device.model, finger, length, fingers, *(nets or device.nets), outer=outer)
+    return devices.mos(name, device.model, finger, length, fingers, *device.nets)
 
 
 def dummy_mos(name, device, width):
@@ -298,7 +298,6 @@ def fill_gaps(rows_of_cells, shapes):
 def terminals(cells, grid, reserved):
     """For each net, one grid point a pin; each point is kept for its net."""
     by_net = {}
-    used_columns = {}
     for cell in cells:
         taken = set()
         for pin in cell.pins:
@@ -323,7 +322,6 @@ def terminals(cells, grid, reserved):
             node = grid.at(0, *point)
             reserved[node] = pin.net
             by_net.setdefault(pin.net, []).append((node, pin.layer))
-            used_columns.setdefault(pin.net, set()).add(point[0])
     return by_net
 
 
@@ -399,10 +397,10 @@ def main():
     (out / f"{TOP}.spice").write_text(schematic_text([root / path for path in SOURCES]))
 
     # Sort the devices into matched groups, comparators and the rest
-    tia_units, comparators, loose, capacitors = {}, {}, [], []
+    tia_units, comparators, loose, tia_capacitors, capacitors = {}, {}, [], [], []
     for device in flat:
         if is_capacitor(device):
-            capacitors.append(device)
+            (tia_capacitors if device.instance in CENTROID else capacitors).append(device)
         elif device.instance in CENTROID:
             tia_units.setdefault(device.local, {})[device.instance] = device
         elif device.instance:
@@ -435,16 +433,18 @@ def main():
             raise ValueError(f"{device.name}: no placement rule for {device.model} at the top level")
     load_groups = [parallel_cells(group) for group in parallel.values()]
 
-    cap_cells = [devices.capacitor(device.name, nm(device.params["w"]), nm(device.params["l"]), *device.nets)
-                 for device in capacitors]
+    def capacitor_cell(device):
+        return devices.capacitor(device.name, nm(device.params["w"]), nm(device.params["l"]), *device.nets)
 
-    # Floorplan: the TIAs on the left, then a column of comparators under the capacitors.
-    # The replica loads lie under their own capacitors, where only metal 2 reaches them.
+    small = [capacitor_cell(device) for device in tia_capacitors]
+    large = [capacitor_cell(device) for device in capacitors]
+
+    # Floorplan: the TIAs on the left, the comparators beside their outputs, then the TIA
+    # capacitors, and the replica input capacitors over all three. The replica loads lie
+    # under their own capacitors, where only metal 2 reaches them.
     tia = Block("tia", plan_tia_rows(tia_groups))
     comparator_blocks = [Block(block, [Row(f"{block}.{n}", [cells]) for n, cells in enumerate(rows)])
                          for block, rows in comparator_rows]
-    small = [cell for cell in cap_cells if nm(math.sqrt(cell.extent("capm")[2] * cell.extent("capm")[3]) / 1000) < 10000]
-    large = [cell for cell in cap_cells if cell not in small]
     blocks = [tia]
     column = tia
     for block in comparator_blocks:
@@ -458,19 +458,22 @@ def main():
         blocks.append(column)
     base = Block("base", [])
     base.cells = [cell for block in blocks[1:] for cell in block.cells]
-    caps = Block("large_caps", [Row("large_caps", [[cell] for cell in large])])
-    caps = above(base, caps, x=blocks[1].box()[0], gap=GRID)
-    blocks.append(caps)
+    if large:
+        caps = above(base, Block("large_caps", [Row("large_caps", [[cell] for cell in large])]),
+                     x=blocks[1].box()[0], gap=GRID)
+        blocks.append(caps)
     for group in load_groups:
         nets = {pin.net for cell in group for pin in cell.pins}
-        cap_cell = next(cell for cell in caps.cells if cell.pins[1].net in nets)
+        cap_cell = next((cell for cell in caps.cells if cell.pins[1].net in nets), None) if large else None
+        if cap_cell is None:
+            raise ValueError(f"{group[0].name}: no capacitor of the same net to lie under")
         plate = cap_cell.extent("capm")
         load = Block(f"load_{cap_cell.name}", [Row(f"{cap_cell.name}.{n}", [cells]) for n, cells in
                                                 enumerate(split_row(group, plate[2] - plate[0] - 2 * GRID))])
         box = load.box()
         blocks.append(load.at((plate[0] + plate[2] - (box[2] - box[0])) // 2, (plate[1] + plate[3] - (box[3] - box[1])) // 2))
     placed = [cell for block in blocks for cell in block.cells]
-    log(f"layout: blocks " + ", ".join(f"{block.name} {(block.box()[2] - block.box()[0]) / 1000:.1f} x "
+    log("layout: blocks " + ", ".join(f"{block.name} {(block.box()[2] - block.box()[0]) / 1000:.1f} x "
                                           f"{(block.box()[3] - block.box()[1]) / 1000:.1f}" for block in blocks))
 
     pads = []
@@ -486,7 +489,7 @@ def main():
                     shapes.setdefault(layer, []).append(shape)
     fill_gaps([row for block in blocks for row in block.rows], shapes)
 
-    # Route
+    # Route on a grid over the placement, critical nets first and supplies last
     box = [min(cell.extent()[0] for cell in placed), min(cell.extent()[1] for cell in placed),
            max(cell.extent()[2] for cell in placed), max(cell.extent()[3] for cell in placed)]
     origin_x = (box[0] // GRID) * GRID - ROW_MARGIN

@@ -25,10 +25,6 @@ CROSS = {("nwell", "diff"): 340, ("lvtn", "diff"): 420, ("rpm", "diff"): 525, ("
          ("rpm", "poly"): 400, ("nwell", "tap"): 340, ("diff", "tap"): 270, ("poly", "diff"): 75}
 
 
-def box(x1, y1, x2, y2):
-    return (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-
-
 def around(x, y, half_x, half_y=None):
     half_y = half_x if half_y is None else half_y
     return (x - half_x, y - half_y, x + half_x, y + half_y)
