@@ -3,8 +3,9 @@
 import dataclasses
 import math
 
-# Sizes are integer nanometres. Every cell is drawn with a routing grid column at
-# x = 0 and a grid row at y = 0, and is placed on grid points.
+# Sizes are integer nanometres. Every cell is drawn with a routing grid row at y = 0 and
+# is placed on grid rows. A capacitor is also placed on grid columns, since its pins are
+# fixed points; MOS straps and resistor pads find their grid columns after placement.
 GRID = 680
 
 LAYERS = {
