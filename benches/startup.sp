@@ -7,7 +7,7 @@ Start-up of the whole cdc on fast and slow supply ramps
 .subckt held VDD VSS VBN
 Xcdc SUM VBN VBD ONE STROBE DEC_ONE DEC_STROBE LOW LOW LOW
 + LOW LOW LOW LOW HIGH LOW LOW LOW LOW HIGH
-+ LOW LOW LOW LOW HIGH LOW WIDTH_DONE VDD VSS cdc
++ LOW LOW LOW LOW HIGH LOW LOW WIDTH_DONE VDD VSS cdc
 Xpixel0 LOW LOW SUM VBN VBD VDD VSS pixel_cell
 Xpixel1 LOW LOW SUM VBN VBD VDD VSS pixel_cell
 Xpixel2 LOW LOW SUM VBN VBD VDD VSS pixel_cell
@@ -25,28 +25,30 @@ Rlow LOW VSS 1k
 Rhigh HIGH VDD 1k
 .ends held
 
-* supplies: 100 ns and 100 us ramps through 1 ohm
-Vdd_fast vdd_fast_src 0 pwl(0 0 100n {vdd})
-Rdd_fast vdd_fast_src vdd_fast 1
-Vdd_slow vdd_slow_src 0 pwl(0 0 100u {vdd})
-Rdd_slow vdd_slow_src vdd_slow 1
-Xfast vdd_fast 0 vbn_fast held
-Xslow vdd_slow 0 vbn_slow held
+* supply ramp through 1 ohm, 100 ns in the first run and 100 us in the second
+.param ramp_time=100n
+Vdd vdd_source 0 pwl(0 0 {ramp_time} {vdd})
+Rdd vdd_source vdd 1
+Xheld vdd 0 vbn held
 
-* unit current meters: a unit source mirrored from VBN into 0.6 V
-Xunit_fast meter_fast vdd_fast vbn_fast 0 unit_source
-Vmeter_fast meter_fast 0 0.6
-Xunit_slow meter_slow vdd_slow vbn_slow 0 unit_source
-Vmeter_slow meter_slow 0 0.6
+* unit current meter: a unit source mirrored from VBN into 0.6 V
+Xunit meter vdd vbn 0 unit_source
+Vmeter meter 0 0.6
 
-.tran 1n 102u 0 10n
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-run
-wrdata startup.dat v(vdd_fast) v(vdd_slow) i(vmeter_fast) i(vmeter_slow)
-+ v(xfast.xcdc.out_main) v(xfast.xcdc.out_one) v(xfast.xcdc.out_strobe)
-+ v(xslow.xcdc.out_main) v(xslow.xcdc.out_one) v(xslow.xcdc.out_strobe)
+save vdd i(vmeter) xheld.xcdc.out_main xheld.xcdc.out_one xheld.xcdc.out_strobe
+
+* fast ramp, then 2 us at the final level
+tran 0.1n 2.1u 0 1n
+wrdata startup_fast.dat v(vdd) i(vmeter) v(xheld.xcdc.out_main) v(xheld.xcdc.out_one) v(xheld.xcdc.out_strobe)
+
+* slow ramp in a run of its own, with the same mismatch
+alterparam ramp_time=100u
+reset
+tran 1n 102u 0 50n
+wrdata startup_slow.dat v(vdd) i(vmeter) v(xheld.xcdc.out_main) v(xheld.xcdc.out_one) v(xheld.xcdc.out_strobe)
 .endc
 .end

@@ -10,6 +10,7 @@ module cal_fsm (
     output logic [4:0] TRIM_STROBE,
     output logic [4:0] WIDTH,
     output logic       WIDTH_START,
+    output logic       WIDTH_SAMPLE,
     output logic       CAL_HALF,
     output logic       CAL_ONE,
     output logic       CAL_DONE
@@ -19,9 +20,10 @@ module cal_fsm (
     localparam logic [1:0] SETTLE_LAST = 2'd1;
     localparam logic [1:0] TRIAL_LAST = 2'd3;
     localparam logic [2:0] WIDTH_START_RISE = 3'd1;
-    localparam logic [2:0] WIDTH_SAMPLE = 3'd2;
-    localparam logic [2:0] WIDTH_DECIDE = 3'd4;
-    localparam logic [2:0] WIDTH_LAST = 3'd5;
+    localparam logic [2:0] WIDTH_SAMPLE_RISE = 3'd2;
+    localparam logic [2:0] WIDTH_SAMPLE_FALL = 3'd3;
+    localparam logic [2:0] WIDTH_DECIDE = 3'd5;
+    localparam logic [2:0] WIDTH_LAST = 3'd6;
 
     typedef enum logic [2:0] {
         THRESHOLD_START,
@@ -162,14 +164,21 @@ module cal_fsm (
             width_timer <= 3'd0;
             width_bit   <= 3'd4;
             width_end   <= 1'b0;
-            WIDTH       <= MID_CODE;
-            WIDTH_START <= 1'b0;
+            WIDTH        <= MID_CODE;
+            WIDTH_START  <= 1'b0;
+            WIDTH_SAMPLE <= 1'b0;
         end else if (!width_end) begin
             width_timer <= width_timer + 3'd1;
 
             // Launch the replica after VBD has had two cycles
             if (width_timer == WIDTH_START_RISE) WIDTH_START <= 1'b1;
-            if (width_timer == WIDTH_SAMPLE) WIDTH_START <= 1'b0;
+
+            // Sample the replica one period later through a path matched to the launch
+            if (width_timer == WIDTH_SAMPLE_RISE) begin
+                WIDTH_START  <= 1'b0;
+                WIDTH_SAMPLE <= 1'b1;
+            end
+            if (width_timer == WIDTH_SAMPLE_FALL) WIDTH_SAMPLE <= 1'b0;
 
             // Clear the trial bit when the replica finished inside one period
             if (width_timer == WIDTH_DECIDE && done_sync[1]) WIDTH[width_bit] <= 1'b0;

@@ -1,7 +1,7 @@
 * Coincidence detection core with bias and trim
 .subckt cdc SUM VBN VBD ONE STROBE DEC_ONE DEC_STROBE CAL_DONE CAL_HALF CAL_ONE
 + T_ONE0 T_ONE1 T_ONE2 T_ONE3 T_ONE4 T_STROBE0 T_STROBE1 T_STROBE2 T_STROBE3 T_STROBE4
-+ W0 W1 W2 W3 W4 WIDTH_START WIDTH_DONE VDD VSS
++ W0 W1 W2 W3 W4 WIDTH_START WIDTH_SAMPLE WIDTH_DONE VDD VSS
 
 * bias
 Xbias VBN VBD VBT VBC W0 W1 W2 W3 W4 VDD VSS bias_gen
@@ -17,7 +17,12 @@ Xtrim_strobe IN_STROBE T_STROBE0 T_STROBE1 T_STROBE2 T_STROBE3 T_STROBE4 VBN VDD
 Xcore SUM IN_ONE IN_STROBE DEC_ONE DEC_STROBE OUT_MAIN OUT_ONE OUT_STROBE VBT VBC VDD VSS core
 
 * pulse width replica
-Xwidth WIDTH_START WIDTH_DONE VBD VDD VSS width_replica
+Xwidth WIDTH_START WIDTH_END VBD VDD VSS width_replica
+
+* replica end, captured one period after the launch
+* WIDTH_SAMPLE leaves the logic through a cell and bridge equal to those of WIDTH_START, so the
+* interface delays cancel and the replica is held against exactly one clock period.
+Xwidth_flop WIDTH_SAMPLE WIDTH_END VSS VSS VDD VDD WIDTH_DONE sky130_fd_sc_hd__dfxtp_1
 
 * output monostables, held off until calibration ends
 Xmono_one DEC_ONE CAL_DONE ONE VBD VDD VSS monostable

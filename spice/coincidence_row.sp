@@ -22,12 +22,12 @@ XCsum SUM VSS sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 $ 0.5 pF of summing wire
 * detection core, bias and trim
 Xcdc SUM VBN VBD ONE STROBE DEC_ONE DEC_STROBE CAL_DONE CAL_HALF CAL_ONE
 + T_ONE0 T_ONE1 T_ONE2 T_ONE3 T_ONE4 T_STROBE0 T_STROBE1 T_STROBE2 T_STROBE3 T_STROBE4
-+ W0 W1 W2 W3 W4 WIDTH_START WIDTH_DONE VDD VSS cdc
++ W0 W1 W2 W3 W4 WIDTH_START WIDTH_SAMPLE WIDTH_DONE VDD VSS cdc
 
 * calibration logic
 Xlogic CLK RST_N DEC_ONE DEC_STROBE WIDTH_DONE
 + T_ONE0 T_ONE1 T_ONE2 T_ONE3 T_ONE4 T_STROBE0 T_STROBE1 T_STROBE2 T_STROBE3 T_STROBE4
-+ W0 W1 W2 W3 W4 WIDTH_START CAL_HALF CAL_ONE CAL_DONE VDD VSS cal_logic
++ W0 W1 W2 W3 W4 WIDTH_START WIDTH_SAMPLE CAL_HALF CAL_ONE CAL_DONE VDD VSS cal_logic
 
 * estimated wire loads
 XCw_vbn VBN VSS sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 $ 50 fF, VBN along twelve pixels

@@ -5,6 +5,7 @@ module analog_model (
     input  logic [4:0] TRIM_STROBE,
     input  logic [4:0] WIDTH,
     input  logic       WIDTH_START,
+    input  logic       WIDTH_SAMPLE,
     input  logic       CAL_HALF,
     input  logic       CAL_ONE,
     output logic       DEC_ONE,
@@ -119,7 +120,7 @@ module analog_model (
     end
 
     // Delay both edges of WIDTH_START through the replica
-    initial WIDTH_DONE = 1'b0;
+    logic replica_done = 1'b0;
 
     always @(WIDTH_START) begin
         automatic real delay_ns = width_delay_ns(WIDTH);
@@ -127,9 +128,14 @@ module analog_model (
         fork
             begin
                 #(delay_ns);
-                WIDTH_DONE = level;
+                replica_done = level;
             end
         join_none
     end
+
+    // Capture the replica end on WIDTH_SAMPLE, as the flip-flop beside the replica does
+    initial WIDTH_DONE = 1'b0;
+
+    always @(posedge WIDTH_SAMPLE) WIDTH_DONE <= replica_done;
 
 endmodule

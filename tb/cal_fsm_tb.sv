@@ -21,6 +21,7 @@ module cal_fsm_tb;
     logic [4:0] TRIM_STROBE;
     logic [4:0] WIDTH;
     logic       WIDTH_START;
+    logic       WIDTH_SAMPLE;
     logic       CAL_HALF;
     logic       CAL_ONE;
     logic       CAL_DONE;
@@ -41,6 +42,9 @@ module cal_fsm_tb;
     int currents_off_cycle;
     int start_pulses;
     int start_high_cycles;
+    int sample_pulses;
+    int sample_off_period;
+    realtime start_rise_ns;
 
     always @(posedge CLK) begin
         #1;
@@ -54,7 +58,16 @@ module cal_fsm_tb;
         end
     end
 
-    always @(posedge WIDTH_START) start_pulses++;
+    always @(posedge WIDTH_START) begin
+        start_pulses++;
+        start_rise_ns = $realtime;
+    end
+
+    // Each sample must follow its launch by exactly one period
+    always @(posedge WIDTH_SAMPLE) begin
+        sample_pulses++;
+        if ($realtime - start_rise_ns != PERIOD_NS) sample_off_period++;
+    end
 
     task automatic clear_record();
         cycle = 0;
@@ -63,6 +76,8 @@ module cal_fsm_tb;
         currents_off_cycle = -1;
         start_pulses = 0;
         start_high_cycles = 0;
+        sample_pulses = 0;
+        sample_off_period = 0;
     endtask
 
     function automatic int nearest_code(input real crossing);
@@ -97,7 +112,7 @@ module cal_fsm_tb;
 
     function automatic bit outputs_in_reset();
         return TRIM_ONE == 5'd16 && TRIM_STROBE == 5'd16 && WIDTH == 5'd16
-            && !WIDTH_START && !CAL_HALF && !CAL_ONE && !CAL_DONE;
+            && !WIDTH_START && !WIDTH_SAMPLE && !CAL_HALF && !CAL_ONE && !CAL_DONE;
     endfunction
 
     // Cases that miss by analysis of the plan; they are printed but do not count as failures
@@ -157,7 +172,7 @@ module cal_fsm_tb;
         pass = CAL_DONE && cycles == CAL_CYCLES
             && code_ok(int'(TRIM_ONE), one, slow) && code_ok(int'(TRIM_STROBE), strobe, slow)
             && int'(WIDTH) == want_width && !width_ambiguous(base_ns, slope)
-            && !CAL_HALF && !CAL_ONE && !WIDTH_START;
+            && !CAL_HALF && !CAL_ONE && !WIDTH_START && !WIDTH_SAMPLE;
         figures = $sformatf("TRIM_ONE %0d (nearest %0d), TRIM_STROBE %0d (nearest %0d), WIDTH %0d (want %0d), CAL_DONE after %0d cycles",
                             TRIM_ONE, nearest_code(one), TRIM_STROBE, nearest_code(strobe),
                             WIDTH, want_width, cycles);
@@ -220,11 +235,12 @@ module cal_fsm_tb;
         calibrate(cycles);
         pass = half_on_cycle == 3 && one_on_cycle == 25 && currents_off_cycle == 47
             && cycles == CAL_CYCLES && cycles <= CAL_LIMIT
-            && start_pulses == 5 && start_high_cycles == 5;
+            && start_pulses == 5 && start_high_cycles == 5
+            && sample_pulses == 5 && sample_off_period == 0;
         report("sequence", pass,
-               $sformatf("CAL_HALF on at %0d, CAL_ONE on at %0d, both off at %0d, CAL_DONE at %0d (limit %0d), %0d WIDTH_START pulses over %0d cycles",
+               $sformatf("CAL_HALF on at %0d, CAL_ONE on at %0d, both off at %0d, CAL_DONE at %0d (limit %0d), %0d WIDTH_START pulses over %0d cycles, %0d WIDTH_SAMPLE pulses, %0d not one period after their launch",
                          half_on_cycle, one_on_cycle, currents_off_cycle, cycles, CAL_LIMIT,
-                         start_pulses, start_high_cycles));
+                         start_pulses, start_high_cycles, sample_pulses, sample_off_period));
 
         // Codes held after CAL_DONE while photons toggle the comparators
         $display("case hold: photons toggle both comparators for 100 cycles");
@@ -237,7 +253,7 @@ module cal_fsm_tb;
             @(posedge CLK);
             #1;
             held = held && TRIM_ONE == held_one && TRIM_STROBE == held_strobe && WIDTH == held_width
-                && CAL_DONE && !CAL_HALF && !CAL_ONE && !WIDTH_START;
+                && CAL_DONE && !CAL_HALF && !CAL_ONE && !WIDTH_START && !WIDTH_SAMPLE;
         end
         model.photon_current = 0.0;
         report("hold", held, $sformatf("TRIM_ONE %0d, TRIM_STROBE %0d, WIDTH %0d, CAL_DONE %0d",

@@ -76,3 +76,11 @@ def test_garbled_output_is_refused():
         except (AssertionError, IndexError):
             continue
         raise AssertionError(f"accepted {text!r}")
+
+
+def test_decision_before_the_sample_arrives_fails(tmp_path):
+    # decide one cycle early, on the synchroniser's copy of the previous trial's sample
+    core = mutant(tmp_path, "localparam logic [2:0] WIDTH_DECIDE = 3'd5;", "localparam logic [2:0] WIDTH_DECIDE = 3'd4;")
+    result = run_bench(tmp_path / "build", core)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert {"width_slow", "width_fast"} & failed_cases(result.stdout)

@@ -14,12 +14,13 @@ Creset rst_n 0 20f
 * Analog stand-in
 * Main input against each replica in unit currents, with offsets that put the
 * ONE crossing at code 21.2 and the STROBE crossing at 9.2, so the searches
-* must end at 21 and 9. The width replica is faster than one period above code 12.
+* must end at 21 and 9. The width replica is faster than one period above code 12, so
+* its end is seen high while WIDTH_SAMPLE is high above that code.
 Bdec_one dec_one_source 0 v = (0.8 + 0.525*v(cal_half)/v(vdd) + v(cal_one)/v(vdd)
 + > 0.5 + 0.05*(16*v(t_one4) + 8*v(t_one3) + 4*v(t_one2) + 2*v(t_one1) + v(t_one0))/v(vdd) - 0.26) ? v(vdd) : 0
 Bdec_strobe dec_strobe_source 0 v = (0.8 + 0.525*v(cal_half)/v(vdd) + v(cal_one)/v(vdd)
 + > 1.5 + 0.05*(16*v(t_strobe4) + 8*v(t_strobe3) + 4*v(t_strobe2) + 2*v(t_strobe1) + v(t_strobe0))/v(vdd) + 0.34) ? v(vdd) : 0
-Bwidth_done done_source 0 v = (v(width_start) > v(vdd)/2
+Bwidth_done done_source 0 v = (v(width_sample) > v(vdd)/2
 + && 16*v(w4) + 8*v(w3) + 4*v(w2) + 2*v(w1) + v(w0) > 12.5*v(vdd)) ? v(vdd) : 0
 Rdec_one dec_one_source dec_one 5k
 Cdec_one dec_one 0 20f
@@ -34,13 +35,13 @@ Alogic_in [clk rst_n dec_one dec_strobe width_done]
 Alogic [clk_d rst_n_d dec_one_d dec_strobe_d width_done_d]
 + [t_one4_d t_one3_d t_one2_d t_one1_d t_one0_d
 +  t_strobe4_d t_strobe3_d t_strobe2_d t_strobe1_d t_strobe0_d
-+  w4_d w3_d w2_d w1_d w0_d width_start_d cal_half_d cal_one_d cal_done_d] null cal_fsm
++  w4_d w3_d w2_d w1_d w0_d width_start_d width_sample_d cal_half_d cal_one_d cal_done_d] null cal_fsm
 Alogic_out [t_one4_d t_one3_d t_one2_d t_one1_d t_one0_d
 +  t_strobe4_d t_strobe3_d t_strobe2_d t_strobe1_d t_strobe0_d
-+  w4_d w3_d w2_d w1_d w0_d width_start_d cal_half_d cal_one_d cal_done_d]
++  w4_d w3_d w2_d w1_d w0_d width_start_d width_sample_d cal_half_d cal_one_d cal_done_d]
 + [t_one4 t_one3 t_one2 t_one1 t_one0
 +  t_strobe4 t_strobe3 t_strobe2 t_strobe1 t_strobe0
-+  w4 w3 w2 w1 w0 width_start cal_half cal_one cal_done] logic_out
++  w4 w3 w2 w1 w0 width_start width_sample cal_half cal_one cal_done] logic_out
 .model logic_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
 .model logic_out dac_bridge (out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n)
 * Set the output delay because d_cosim adds 1 ns by default
@@ -63,6 +64,7 @@ Cw2 w2 0 20f
 Cw1 w1 0 20f
 Cw0 w0 0 20f
 Cwidth_start width_start 0 20f
+Cwidth_sample width_sample 0 20f
 Ccal_half cal_half 0 20f
 Ccal_one cal_one 0 20f
 Ccal_done cal_done 0 20f
