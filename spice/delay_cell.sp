@@ -25,10 +25,20 @@ XN2 S VBD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XC1 N1 VSS sky130_fd_pr__cap_mim_m3_1 W=2.7 L=2.7
 * 17 fF swamps the corner-dependent junction and gate load
 
-* output inverter
-XP2 OUT N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* trip inverter
+XP2 TRIP N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * weak so the trip point sits low, lvt so it still switches at slow
-XN3 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XN3 TRIP N1 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * W=3 pulls the trip point towards the NMOS threshold, so the N1 swing grows at fast and shrinks at slow
 * and partly cancels the spread of the reference current
+
+* output buffer
+* TRIP rises slowly through the weak XP2. Two inverters give OUT a sharp edge, so a cell in the
+* replica chain sees the same input edge as the cell in a pixel monostable, driven by its latch.
+XP6 TRIPB TRIP VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XN7 TRIPB TRIP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum, its trip point near mid-rail
+XP7 OUT TRIPB VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XN8 OUT TRIPB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* twice the minimum, drives the next cell or the monostable gates
 .ends delay_cell

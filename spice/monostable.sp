@@ -54,7 +54,12 @@ XN15 QB_M RSTN VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=
 * small so QB falls one gate after Q rises
 
 * width delay
-XDELAY Q DOUT VBD VDD VSS delay_cell
+* The delay starts from QB through one inverter rather than from Q, so that it starts as late as
+* PULSE does. The pulse then lasts one delay cell, as a stage of the width replica does.
+XP21 QD QB VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XN21 QD QB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* twice the minimum, drives the delay cell input
+XDELAY QD DOUT VBD VDD VSS delay_cell
 
 * output gate
 XP16 PULSE_M QB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
