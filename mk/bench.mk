@@ -18,8 +18,14 @@ stimulus:
 test:
 	python3 -m pytest -q tests
 
-# Run the whole row at tt and print its decisions
-.PHONY: row
+# Run the whole row at one corner (CORNER=tt) and print its decisions
+CORNER ?= tt
+ROW_DATA := $(BUILD)/signoff/coincidence.sim.function/spec/function/$(CORNER)/function.dat
+
+.PHONY: row row-plot
 row: all
-	signoff sim signoff/coincidence.toml function --corner tt
-	@cat $(BUILD)/signoff/coincidence.sim.function/spec/function/tt/post.log
+	@python3 tools/row.py --corner $(CORNER)
+
+# Plot the main waveforms of the last row run
+row-plot:
+	@python3 tools/plot_row.py $(ROW_DATA) $(BUILD)/row-$(CORNER).png --title "whole row, schematic, $(CORNER)"

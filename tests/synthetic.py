@@ -57,3 +57,11 @@ def write(table, path):
         handle.write(" ".join(names) + "\n")
         for row in zip(*(table[name] for name in names)):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def add_codes(table, prefix="xrow.", one=16, strobe=17, width=9):
+    """Code bit columns that end at the given codes."""
+    for bus, code in (("t_one", one), ("t_strobe", strobe), ("w", width)):
+        for bit in range(5):
+            table[f"v({prefix}{bus}{bit})"] = VDD * ((code >> bit) & 1) * numpy.ones_like(table["time"])
+    return table

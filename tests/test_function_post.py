@@ -42,7 +42,7 @@ def run(done_cycles=49, drop_strobe=None, add_strobe=None, stray_one=None, width
     for pixel, intervals in pixels.items():
         builder.pulses(f"v(xrow.xpixel{pixel}.pulse)", intervals)
     builder.curve("i(vdd)", [(0, supply_a), (stop, supply_a)])
-    return builder.table()
+    return synthetic.add_codes(builder.table())
 
 
 def values(table, name):
@@ -60,7 +60,7 @@ def test_clean_run():
 
 
 def test_cycle_count_follows_cal_done():
-    assert values(run(done_cycles=60), "cal_cycles") == [60]
+    assert values(run(done_cycles=52), "cal_cycles") == [52]
 
 
 def test_missed_strobe_is_one_error():
@@ -72,7 +72,7 @@ def test_strobe_on_a_lone_photon_is_one_error():
 
 
 def test_stray_one_is_one_error():
-    assert values(run(stray_one=2150.0), "errors") == [1]
+    assert values(run(stray_one=1960.0), "errors") == [1]
 
 
 def test_double_width_pulses_are_seen():

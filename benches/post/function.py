@@ -6,6 +6,7 @@ import sys
 import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import codes  # noqa: E402
 import schedule  # noqa: E402
 import waveform  # noqa: E402
 from waveform import MeasureError  # noqa: E402
@@ -55,7 +56,10 @@ def decisions(table, half, done, events, window_ns):
         claimed_strobe |= in_strobe
         got_ones, got_strobe = int(in_one.sum()), int(in_strobe.sum())
         wrong = got_ones != expected_ones or (got_strobe > 0) != expected_strobe or got_strobe > 1
-        print(f"event {start:.0f} ns, {len(hits)} photons: ONE x{got_ones}, STROBE x{got_strobe}"
+        offsets = sorted(offset for offset, _pixel in hits)
+        expected = f"ONE x{expected_ones}{', STROBE' if expected_strobe else ''}"
+        print(f"event {start:.0f} ns, {len(hits)} photons, skew {offsets[-1] - offsets[0]:.1f} ns:"
+              f" expect {expected}, got ONE x{got_ones}, STROBE x{got_strobe}"
               f"{'  WRONG' if wrong else ''}", flush=True)
         errors += int(wrong)
     stray = int((~claimed_one).sum() + (~claimed_strobe).sum())
@@ -91,10 +95,14 @@ def figures(table):
     half = 0.5 * float(numpy.max(waveform.column(table, "v(vdd)")))
     done = cal_done_time(table, half)
     events = schedule.function_events()
-    if done > events[0][0] * NS:
+    late = done > events[0][0] * NS
+    if late:
+        print(f"CAL_DONE at {done / NS:.1f} ns, after the first event at {events[0][0]:.0f} ns", flush=True)
+    errors = decisions(table, half, done, events, schedule.FUNCTION_WINDOW_NS)
+    if late:
         raise MeasureError(f"CAL_DONE at {done / NS:.1f} ns, after the first event")
-    result = [("cal_cycles", cal_cycles(table, half, done)),
-              ("errors", decisions(table, half, done, events, schedule.FUNCTION_WINDOW_NS))]
+    result = codes.read_codes(table, half, "xrow.")
+    result += [("cal_cycles", cal_cycles(table, half, done)), ("errors", errors)]
     result += [("pulse_ns", width / NS) for width in pulse_widths(table, half, done)]
     result.append(("supply_ma", supply_current(table, schedule.function_stop_ns()) * 1e3))
     return result
