@@ -45,23 +45,9 @@ noise v(out_main) Itest dec 20 1e4 1e10 1
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
 
-* check that every poly resistor of the main TIA makes noise
+* list the noise of every device, so that the post script can check each poly resistor by its
+* name pattern, which extraction keeps
 setplot noise2
-let silent = 0
-if onoise_total_r.xcore.xmain.xr1.x0.rbody le 0
-  let silent = silent + 1
-end
-if onoise_total_r.xcore.xmain.xr2.x0.rbody le 0
-  let silent = silent + 1
-end
-if onoise_total_r.xcore.xmain.xr3.x0.rbody le 0
-  let silent = silent + 1
-end
-if silent gt 0
-  echo error: a poly resistor of the main TIA makes no noise
-  quit 1
-else
-  echo every poly resistor of the main TIA makes noise
-end
+print all > noise_devices.txt
 .endc
 .end

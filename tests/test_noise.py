@@ -27,8 +27,18 @@ def figure(result, name):
     raise AssertionError(f"{name} was not printed")
 
 
-def write_pole(directory, resistance, corner, density_scale=1.0, gain_scale=1.0):
-    """Write a single-pole transimpedance and its thermal noise on a log grid."""
+DEVICES = """onoise_total = 5.0e-05
+onoise_total_r.xcore.x11.x0.rbody = 2.0e-05
+onoise_total_r.xcore.x11.x0.rbody_thermal = 2.0e-05
+onoise_total_r.xbias.xr1.x0.rbody = 1.0e-06
+onoise_total_m.xcore.m3.msky130_fd_pr__nfet_01v8 = 3.0e-05
+"""
+
+
+def write_pole(directory, resistance, corner, density_scale=1.0, gain_scale=1.0, devices=DEVICES):
+    """Write a single-pole transimpedance and its thermal noise on a log grid, with a device listing."""
+    with open(os.path.join(directory, "noise_devices.txt"), "w") as handle:
+        handle.write(devices)
     density = math.sqrt(4 * BOLTZMANN * 300.15 * resistance)
     frequencies = [10 ** (3 + k / 20) for k in range(121)]
     with open(os.path.join(directory, "transimpedance.txt"), "w") as gain_file, \
@@ -56,6 +66,7 @@ def test_lone_resistor_in_ngspice(tmp_path):
     assert result.returncode == 0
     corner = 1 / (2 * math.pi * 10e3 * 1.5915e-12)
     assert figure(result, "noise_band_mhz") == pytest.approx(corner / 1e6, rel=0.01)
+    assert figure(result, "poly_resistors") == 1
     assert figure(result, "input_noise_ua") == pytest.approx(expected_noise(10e3, corner) * 1e6, rel=0.02)
 
 
@@ -104,6 +115,32 @@ def test_garbled_file_fails(tmp_path):
 def test_no_corner_in_sweep_fails(tmp_path):
     print("checking a sweep that never reaches the corner")
     write_pole(tmp_path, 5e3, 1e12)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+
+
+def test_poly_resistors_are_counted(tmp_path):
+    write_pole(tmp_path, 5e3, 200e6)
+    result = run_script(tmp_path)
+    assert result.returncode == 0
+    assert figure(result, "poly_resistors") == 2
+
+
+def test_silent_poly_resistor_fails(tmp_path):
+    write_pole(tmp_path, 5e3, 200e6, devices=DEVICES.replace("xr1.x0.rbody = 1.0e-06", "xr1.x0.rbody = 0.0e+00"))
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "xbias.xr1" in result.stderr
+
+
+def test_no_poly_resistor_fails(tmp_path):
+    write_pole(tmp_path, 5e3, 200e6, devices="onoise_total = 5.0e-05\n")
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+
+
+def test_garbled_device_listing_fails(tmp_path):
+    write_pole(tmp_path, 5e3, 200e6, devices=DEVICES + "onoise_total_r.xq.rbody = lots\n")
     result = run_script(tmp_path)
     assert result.returncode != 0
 

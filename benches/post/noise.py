@@ -59,6 +59,36 @@ def integrate_power(frequencies, density, upper):
     return total
 
 
+def poly_resistors(path):
+    """Output noise of every kit poly resistor body in a 'print all' listing of the noise2 plot.
+
+    Kit poly resistors are subcircuits whose body is a resistor named rbody, so their vectors
+    end in '.rbody'. Each must make noise, because a poly resistor can lose its noise in ngspice."""
+    if not os.path.isfile(path):
+        raise ValueError(f"{path} is missing")
+    found = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            fields = line.split("=")
+            if len(fields) != 2:
+                raise ValueError(f"{path}:{number}: not a 'name = value' line: {line.strip()}")
+            name = fields[0].strip()
+            try:
+                value = float(fields[1])
+            except ValueError:
+                raise ValueError(f"{path}:{number}: not a number: {line.strip()}")
+            if name.startswith("onoise_total_") and name.endswith(".rbody"):
+                found[name[len("onoise_total_"):]] = value
+    if not found:
+        raise ValueError(f"{path}: no poly resistor body")
+    silent = sorted(name for name, value in found.items() if not value > 0)
+    if silent:
+        raise ValueError(f"poly resistors with no noise: {', '.join(silent)}")
+    return found
+
+
 def input_noise(directory):
     """Return (input noise in A rms, band in Hz, midband transimpedance in Ohm)."""
     gain_frequencies, gain = read_spectrum(os.path.join(directory, "transimpedance.txt"))
@@ -79,10 +109,13 @@ def main():
         return 1
     print(f"reading spectra in {directory}")
     try:
+        resistors = poly_resistors(os.path.join(directory, "noise_devices.txt"))
         noise, band, transimpedance = input_noise(directory)
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    print(f"every one of {len(resistors)} poly resistor bodies makes noise")
+    print(f"poly_resistors = {len(resistors)}")
     print(f"noise_band_mhz = {band / 1e6:.6g}")
     print(f"midband_transimpedance_kohm = {transimpedance / 1e3:.6g}")
     print(f"input_noise_ua = {noise * 1e6:.6g}")
