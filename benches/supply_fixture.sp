@@ -7,6 +7,10 @@
 * here are logic bridges and d_cosim, which have no analog state to integrate.
 .option xtrtol=7
 
+* Integrate with gear, because trapezoidal steps ring on the pixel pulse edges, and loosen the
+* absolute tolerances to 0.1 nA and 10 uV, far below a trim step (1 uA) and the TIA signal.
+.option method=gear abstol=1e-10 vntol=1e-5
+
 * supply: 100 ns ramp through 1 ohm
 Vdd vdd_source 0 pwl(0 0 100n {vdd})
 Rdd vdd_source vdd 1
@@ -15,7 +19,10 @@ Rdd vdd_source vdd 1
 Vbench vbench 0 pwl(0 0 100n {vdd})
 
 * clock and reset through 50 ohm with 50 ps edges
-Vclk clk_source 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+* A few cycles after the supply ramp apply the asynchronous reset; the clock then runs from
+* shortly before the release for as many cycles as the bench's stimulus file sets.
+Vclk_reset clk_source clk_run pulse(0 {vdd} {reset_clock_start} 50p 50p 4.95n 10n {reset_cycles})
+Vclk_run clk_run 0 pulse(0 {vdd} {clock_start} 50p 50p 4.95n 10n {clock_cycles})
 Rclk clk_source clk 50
 Vrst rst_source 0 pwl(0 0 {release} 0 {release+50p} {vdd})
 Rrst rst_source rst_n 50

@@ -23,12 +23,22 @@ def comparator(time_ns, ramp, level, hysteresis, delay_ns, invert=False):
     return synthetic.VDD * shifted
 
 
-def run(levels=None, done_ns=1400.0, delay_ns=1.0, hysteresis=0.01, invert=False):
+def run(levels=None, done_ns=1340.0, delay_ns=1.0, hysteresis=0.01, invert=False, unit_a=19e-6,
+        ramp_unit_a=None, pixel_scale=None):
+    """Comparators switching at known levels in units of unit_a, the mean pixel current; the
+    ramp current is scaled by ramp_unit_a (unit_a unless given); pixel_scale = {pixel: factor}."""
     levels = levels or {("one", False): 0.8, ("strobe", False): 1.1, ("one", True): 0.52, ("strobe", True): 1.47}
+    pixel_scale = pixel_scale or {}
     stop = schedule.threshold_stop_ns()
     time_ns = numpy.arange(0.0, stop, STEP_NS)
     ramp = numpy.interp(time_ns, *zip(*schedule.threshold_points()))
-    table = {"time": time_ns * 1e-9, "v(ramp)": ramp, "v(vdd)": numpy.full_like(time_ns, synthetic.VDD)}
+    table = {"time": time_ns * 1e-9, "i(vramp_meter)": ramp * (ramp_unit_a or unit_a),
+             "v(vdd)": numpy.full_like(time_ns, synthetic.VDD)}
+    on = schedule.threshold_unit_window()[0]
+    for pixel in range(schedule.PIXELS):
+        # spread the pixels by +-5 % about a mean of unit_a
+        share = 1.0 + 0.05 * (pixel - 5.5) / 5.5
+        table[f"i(vpixel{pixel})"] = unit_a * share * pixel_scale.get(pixel, 1.0) * (time_ns > on)
     table["v(cal_done)"] = synthetic.VDD * (time_ns > done_ns)
     for name in ("one", "strobe"):
         before = comparator(time_ns, ramp, levels[(name, False)], hysteresis, delay_ns, invert)
@@ -71,4 +81,23 @@ def test_threshold_outside_the_ramp_fails():
 
 def test_cal_done_during_a_trimmed_ramp_fails():
     with pytest.raises(MeasureError):
-        threshold.figures(run(done_ns=1600.0))
+        threshold.figures(run(done_ns=1420.0))
+
+
+def test_unit_is_the_mean_pixel_current():
+    # a ramp scaled by half the pixel current reads every level at half its value
+    result = figures(run(ramp_unit_a=9.5e-6))
+    assert result["error_one"] == pytest.approx([0.52 / 2 - 0.5], abs=1e-3)
+    assert result["untrimmed_strobe"] == pytest.approx([1.1 / 2 - 1.5], abs=3e-3)
+
+
+def test_dead_pixel_fails():
+    with pytest.raises(MeasureError):
+        threshold.figures(run(pixel_scale={7: 0.0}))
+
+
+def test_missing_pixel_current_fails():
+    table = run()
+    del table["i(vpixel4)"]
+    with pytest.raises(MeasureError):
+        threshold.figures(table)

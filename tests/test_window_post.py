@@ -6,28 +6,34 @@ import window
 from waveform import MeasureError
 
 
-def run(limit_ns=2.3, latency_ns=1.2, fail=None, strobe=True):
-    """Pairs give STROBE up to limit_ns of skew; fail = (skew, order) drops one more."""
+def run(limit_ns=2.3, latency_ns=1.2, fail=None, strobe=True, widths=None):
+    """Pairs give STROBE up to limit_ns of skew; fail = (skew, order) drops one more;
+    widths = {pixel: ns} changes the pulse width of some pixels from 2.5 ns."""
+    widths = widths or {}
     builder = synthetic.Builder(schedule.window_stop_ns())
-    builder.step("v(cal_done)", 1200.0)
+    builder.step("v(cal_done)", 1100.0)
     pixels = {pixel: [] for pixel in range(schedule.PIXELS)}
     strobes = []
     for index, (start, skew, lead, trail) in enumerate(schedule.window_pairs()):
-        pixels[lead].append((start + 0.3, start + 2.8))
-        pixels[trail].append((start + skew + 0.3, start + skew + 2.8))
+        pixels[lead].append((start + 0.3, start + 0.3 + widths.get(lead, 2.5)))
+        pixels[trail].append((start + skew + 0.3, start + skew + 0.3 + widths.get(trail, 2.5)))
         if skew <= limit_ns + 1e-9 and fail != (skew, index % 2) and strobe:
             second = start + skew + 0.3
             strobes.append((second + latency_ns, second + latency_ns + 2.5))
     for pixel, intervals in pixels.items():
         builder.pulses(f"v(xrow.xpixel{pixel}.pulse)", intervals)
     builder.pulses("v(strobe)", strobes)
-    return builder.table()
+    return synthetic.add_codes(builder.table())
 
 
 def figures(table):
     result = window.figures(table)
     return ([value for name, value in result if name == "window_ns"],
             [value for name, value in result if name == "latency_ns"])
+
+
+def named(table, name):
+    return [value for figure, value in window.figures(table) if figure == name]
 
 
 def test_window_and_latency():
@@ -58,3 +64,28 @@ def test_missing_pixel_pulse_fails():
     table["v(xrow.xpixel3.pulse)"] = table["v(xrow.xpixel3.pulse)"] * 0
     with pytest.raises(MeasureError):
         window.figures(table)
+
+
+def test_overlap_at_the_window_edge():
+    overlap = named(run(), "overlap_ns")
+    assert overlap == pytest.approx([0.2, 0.2], abs=1e-3)
+
+
+def test_overlap_follows_the_leading_pulse_in_either_order():
+    # pixel 11 leads the pair at 2.3 ns of skew and trails the other order
+    lead, trail = schedule.window_pairs()[46][2:]
+    assert (lead, trail) == (11, 5)
+    overlap = named(run(widths={11: 3.0}), "overlap_ns")
+    assert overlap == pytest.approx([0.7, 0.2], abs=1e-3)
+
+
+def test_every_pulse_width_is_printed():
+    widths = named(run(widths={3: 1.25}), "pulse_ns")
+    assert len(widths) == 2 * len(schedule.window_pairs())
+    assert min(widths) == pytest.approx(1.25, abs=1e-3)
+    assert max(widths) == pytest.approx(2.5, abs=1e-3)
+
+
+def test_pulse_running_into_the_next_slot_fails():
+    with pytest.raises(MeasureError):
+        window.figures(run(widths={4: 20.0}))

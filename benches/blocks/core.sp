@@ -1,5 +1,5 @@
 Core decisions for one and two pixels
-.option num_threads=1
+.option num_threads=1 method=gear
 .include $ROOT/spice/core.sp
 
 VDD vdd 0 {vdd}
@@ -44,7 +44,7 @@ Xload_strobe dec_strobe 0 0 vdd vdd load_strobe sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-tran 5p 90n
+tran 5p 90n 0 20p
 
 * idle state and current
 meas tran supply avg v(vdd) from=20n to=29n

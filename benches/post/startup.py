@@ -29,21 +29,36 @@ def settle_time(time, supply, current):
     return max(0.0, settled - time[reached[0]])
 
 
-def figures(table):
-    time = table["time"]
+def figures(tables):
+    """Figures from {ramp: table}, one run for each supply ramp."""
     values = []
     for ramp in RAMPS:
-        current = -waveform.column(table, f"i(vmeter_{ramp})")
+        current = -waveform.column(tables[ramp], "i(vmeter)")
         values.append(("unit_ua", current[-1] * 1e6))
     for ramp in RAMPS:
-        supply = waveform.column(table, f"v(vdd_{ramp})")
-        current = -waveform.column(table, f"i(vmeter_{ramp})")
-        values.append(("settle_ns", settle_time(time, supply, current) / NS))
+        table = tables[ramp]
+        supply = waveform.column(table, "v(vdd)")
+        current = -waveform.column(table, "i(vmeter)")
+        values.append(("settle_ns", settle_time(table["time"], supply, current) / NS))
     for ramp in RAMPS:
         for output in OUTPUTS:
-            values.append((f"{output}_v", waveform.column(table, f"v(x{ramp}.xcdc.{output})")[-1]))
+            values.append((f"{output}_v", waveform.column(tables[ramp], f"v(xheld.xcdc.{output})")[-1]))
     return values
 
 
+def main():
+    try:
+        tables = {}
+        for ramp in RAMPS:
+            path = os.path.join(waveform.run_dir(), f"startup_{ramp}.dat")
+            print(f"reading {path}", flush=True)
+            tables[ramp] = waveform.read_table(path)
+        for name, value in figures(tables):
+            waveform.emit(name, value)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
+
+
 if __name__ == "__main__":
-    waveform.main("startup.dat", figures)
+    main()
