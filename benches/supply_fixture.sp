@@ -7,9 +7,8 @@
 * here are logic bridges and d_cosim, which have no analog state to integrate.
 .option xtrtol=7
 
-* Integrate with gear, because trapezoidal steps ring on the pixel pulse edges, and loosen the
-* absolute tolerances to 0.1 nA and 10 uV, far below a trim step (1 uA) and the TIA signal.
-.option method=gear abstol=1e-10 vntol=1e-5
+* Integrate with gear, because trapezoidal steps ring on the pixel pulse edges
+.option method=gear
 
 * supply: 100 ns ramp through 1 ohm
 Vdd vdd_source 0 pwl(0 0 100n {vdd})

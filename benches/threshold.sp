@@ -2,6 +2,10 @@ Thresholds before and after trim from current ramps
 .option num_threads=1
 
 .include $ROOT/benches/supply_fixture.sp
+
+* Loosen the absolute tolerances to 0.1 nA and 10 uV, far below a trim step (1 uA) and the TIA
+* signal of a step (3.5 mV). Thresholds moved by under 0.0005 u, and a run took 40 % less time.
+.option abstol=1e-10 vntol=1e-5
 .include $ROOT/benches/stimulus/threshold_ramp.inc
 
 * detection core, bias, trim and logic of the row

@@ -11,7 +11,7 @@ def run(limit_ns=2.3, latency_ns=1.2, fail=None, strobe=True, widths=None):
     widths = {pixel: ns} changes the pulse width of some pixels from 2.5 ns."""
     widths = widths or {}
     builder = synthetic.Builder(schedule.window_stop_ns())
-    builder.step("v(cal_done)", 1100.0)
+    builder.step("v(cal_done)", 940.0)
     pixels = {pixel: [] for pixel in range(schedule.PIXELS)}
     strobes = []
     for index, (start, skew, lead, trail) in enumerate(schedule.window_pairs()):

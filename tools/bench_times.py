@@ -1,9 +1,29 @@
 #!/usr/bin/env python3
-"""Wall time of each bench run of a signoff run"""
+"""Run time of each bench in signoff runs, against the budget of CI"""
 
 import json
 import os
 import sys
+
+# CPU minutes that each bench may take in one CI run, one ngspice thread a run
+BUDGET_MIN = {
+    "coincidence/function": 40.0,
+    "coincidence/window": 72.0,
+    "coincidence/threshold": 40.0,
+    "coincidence/startup": 8.0,
+    "coincidence/stability": 3.0,
+    "coincidence/noise": 1.0,
+    "coincidence/tia": 3.0,
+    "coincidence/comparator": 5.0,
+    "coincidence/core": 2.0,
+    "coincidence/pulse_match": 6.0,
+    "coincidence/logic": 2.0,
+    "crossed/stability": 6.0,
+    "crossed/tia": 6.0,
+    "crossed/core": 4.0,
+    "core/core": 2.0,
+}
+TOTAL_BUDGET_MIN = 200.0
 
 
 def run_folders(spec):
@@ -12,29 +32,48 @@ def run_folders(spec):
             yield root, files
 
 
-def main(report_path):
+def bench_seconds(report_path):
+    """{config/bench: seconds} from the file times of each run folder beside a report."""
     if not os.path.isfile(report_path):
-        print(f"bench_times: no report {report_path}", file=sys.stderr)
-        return 1
+        raise FileNotFoundError(f"no report {report_path}")
     with open(report_path) as handle:
         report = json.load(handle)
+    name = report.get("name", os.path.basename(os.path.dirname(report_path)))
     spec = os.path.join(os.path.dirname(report_path), "spec")
     totals = {}
-    print(f"wall time of each run ({report.get('name', '?')}, verdict {report.get('verdict', '?')})")
     for folder, files in sorted(run_folders(spec)):
-        stamps = [os.path.getmtime(os.path.join(folder, name)) for name in files]
-        seconds = max(stamps) - min(stamps)
-        run = os.path.relpath(folder, spec)
-        bench = run.split(os.sep)[0]
-        totals[bench] = totals.get(bench, 0.0) + seconds
-        print(f"  {run:40s} {seconds:8.1f} s")
+        stamps = [os.path.getmtime(os.path.join(folder, file_name)) for file_name in files]
+        bench = os.path.relpath(folder, spec).split(os.sep)[0]
+        key = f"{name}/{bench}"
+        totals[key] = totals.get(key, 0.0) + max(stamps) - min(stamps)
+    return report.get("verdict", "?"), totals
+
+
+def main(report_paths):
+    totals = {}
+    for path in report_paths:
+        try:
+            verdict, seconds = bench_seconds(path)
+        except (FileNotFoundError, ValueError) as error:
+            print(f"bench_times: {error}", file=sys.stderr)
+            return 1
+        print(f"bench_times: {path}, verdict {verdict}, {len(seconds)} benches")
+        totals.update(seconds)
     if not totals:
         print("bench_times: no bench run was found", file=sys.stderr)
         return 1
-    for bench, seconds in sorted(totals.items()):
-        print(f"bench {bench:12s} {seconds:8.1f} s in all runs")
+    print(f"{'bench':28s} {'minutes':>8s} {'budget':>8s}")
+    for key in sorted(set(totals) | set(BUDGET_MIN)):
+        minutes = totals.get(key, 0.0) / 60
+        budget = BUDGET_MIN.get(key)
+        flag = "  over its share" if budget is not None and minutes > budget else ""
+        shown = f"{budget:8.1f}" if budget is not None else "       -"
+        print(f"{key:28s} {minutes:8.1f} {shown}{flag}")
+    total = sum(totals.values()) / 60
+    verdict = "within" if total <= TOTAL_BUDGET_MIN else "OVER"
+    print(f"bench CPU time: {total:.1f} min in all, {verdict} the {TOTAL_BUDGET_MIN:.0f} min budget")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/coincidence/report.json"))
+    sys.exit(main(sys.argv[1:] or ["build/signoff/coincidence/report.json"]))

@@ -15,7 +15,7 @@ NS = 1e-9
 SUPPLY_RAMP_NS = 100.0
 RESET_AFTER_VALID_NS = 1000.0
 EVENTS_START_NS = 1620.0
-WINDOW_START_NS = 1120.0
+WINDOW_START_NS = 960.0
 
 # clock and reset release of each bench
 CLOCK_PERIOD_NS = 10.0
@@ -23,7 +23,7 @@ CLOCK_FIRST_NS = 5.0
 RESET_CYCLES = 5
 CAL_CYCLES = 49
 CLOCK_AFTER_DONE_CYCLES = 10
-RELEASE_NS = {"function": SUPPLY_RAMP_NS + RESET_AFTER_VALID_NS, "window": 600.0, "threshold": 850.0}
+RELEASE_NS = {"function": SUPPLY_RAMP_NS + RESET_AFTER_VALID_NS, "window": 450.0, "threshold": 850.0}
 
 # trigger shape at the SPAD model input
 TRIGGER_WIDTH_NS = 5.0
@@ -37,7 +37,7 @@ SUPPLY_WINDOW_NS = 80.0
 
 # window bench
 WINDOW_SKEWS_NS = [round(0.1 * step, 1) for step in range(41)]
-WINDOW_SLOT_NS = 12.5
+WINDOW_SLOT_BASE_NS = 8.0
 
 # threshold bench
 THRESHOLD_NOMINAL = {"one": 0.5, "strobe": 1.5}
@@ -68,20 +68,27 @@ def function_stop_ns():
     return function_events()[-1][0] + FUNCTION_QUIET_NS + FUNCTION_WINDOW_NS
 
 
+def window_slot_ns(skew):
+    """Time given to a pair: both pulses, the STROBE and ONE pulses after them and the recovery."""
+    return WINDOW_SLOT_BASE_NS + skew
+
+
 def window_pairs():
     """(start_ns, skew_ns, leading pixel, trailing pixel), both orders of each skew"""
     pairs = []
+    start = WINDOW_START_NS
     for index, skew in enumerate(WINDOW_SKEWS_NS):
         first = index % PIXELS
         second = (index + PIXELS // 2) % PIXELS
-        for order, (lead, trail) in enumerate(((first, second), (second, first))):
-            start = WINDOW_START_NS + (2 * index + order) * WINDOW_SLOT_NS
+        for lead, trail in ((first, second), (second, first)):
             pairs.append((start, skew, lead, trail))
+            start += window_slot_ns(skew)
     return pairs
 
 
 def window_stop_ns():
-    return window_pairs()[-1][0] + WINDOW_SLOT_NS + 10.0
+    start, skew, _lead, _trail = window_pairs()[-1]
+    return start + window_slot_ns(skew) + 10.0
 
 
 def threshold_ramps():

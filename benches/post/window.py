@@ -20,7 +20,7 @@ def pixel_pulses(table, half):
             for pixel in range(schedule.PIXELS)}
 
 
-def pair_results(table, half, pairs, slot_ns):
+def pair_results(table, half, pairs):
     """For each pair: (skew_ns, STROBE seen, latency from the trailing current edge to STROBE,
     overlap of the two pulses, the two pulse widths)."""
     time = table["time"]
@@ -28,7 +28,7 @@ def pair_results(table, half, pairs, slot_ns):
     pulses = pixel_pulses(table, half)
     results = []
     for start, skew, lead, trail in pairs:
-        low, high = start * NS, (start + slot_ns) * NS
+        low, high = start * NS, (start + schedule.window_slot_ns(skew)) * NS
         if high > time[-1]:
             raise MeasureError(f"pair at {start} ns runs past the end of the run")
         edges = {}
@@ -65,7 +65,7 @@ def figures(table):
     pairs = schedule.window_pairs()
     if len(done) == 0 or done[0] > pairs[0][0] * NS:
         raise MeasureError("CAL_DONE is not high before the first pair")
-    results = pair_results(table, half, pairs, schedule.WINDOW_SLOT_NS)
+    results = pair_results(table, half, pairs)
     for skew, seen, latency, overlap, _widths in results:
         outcome = f"STROBE after {latency:.3f} ns" if seen else "none"
         print(f"skew {skew:.1f} ns, overlap {overlap:.3f} ns: {outcome}", flush=True)
