@@ -40,4 +40,18 @@ XMF VSS G OUT OUT sky130_fd_pr__pfet_01v8_lvt W=30 L=0.35 ad=8.7 as=8.7 pd=60.58
 * pmos follower in its own well, wide so its low Vsg leaves XMPF saturated
 XMPF OUT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 50 uA, low enough to stay saturated under OUT at slow and fast
+
+* wire loads
+XCw_g G VSS sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+* gate wire of XM1, XM3 and the follower
+XCw_nd ND VSS sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+* drain of XM1 to the test resistor
+XCw_y Y VSS sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+* gate wire of XM2
+XCw_d D VSS sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+* drain of XM3 and XM4
+XCw_pb PB VSS sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+* pmos bias rail
+XCw_out OUT VSS sky130_fd_pr__cap_mim_m3_1 W=2.7 L=2.7
+* output wire to two comparators
 .ends tia
