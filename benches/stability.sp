@@ -2,32 +2,6 @@ TIA loop gain by double injection
 .option num_threads=1
 .include $ROOT/spice/core.sp
 
-* one core with every load it sees in the row
-.subckt rig SUM IN_ONE IN_STROBE ENA ENB C0 C1 C2 C3 C4 VDD VSS
-Xbias VBN VBD VBT VBC VSS VSS VSS VSS VDD VDD VSS bias_gen
-Xcal SUM VSS VSS VBN VDD VSS cal_inject
-XCsum SUM VSS sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
-Xpix0 SUM ENA VBN VSS unit_source
-Xpix1 SUM ENA VBN VSS unit_source
-Xpix2 SUM ENA VBN VSS unit_source
-Xpix3 SUM ENB VBN VSS unit_source
-Xpix4 SUM ENB VBN VSS unit_source
-Xpix5 SUM ENB VBN VSS unit_source
-Xpix6 SUM ENB VBN VSS unit_source
-Xpix7 SUM ENB VBN VSS unit_source
-Xpix8 SUM ENB VBN VSS unit_source
-Xpix9 SUM ENB VBN VSS unit_source
-Xpix10 SUM ENB VBN VSS unit_source
-Xpix11 SUM ENB VBN VSS unit_source
-Xtrim_one IN_ONE C0 C1 C2 C3 C4 VBN VDD VSS trim_dac thr=0.5
-Xtrim_strobe IN_STROBE C0 C1 C2 C3 C4 VBN VDD VSS trim_dac thr=1.5
-Xcore SUM IN_ONE IN_STROBE DEC_ONE DEC_STROBE OUT_MAIN OUT_ONE OUT_STROBE VBT VBC VDD VSS core
-Cdec_one DEC_ONE VSS 20f
-Xload_one DEC_ONE VSS VSS VDD VDD LOAD_ONE sky130_fd_sc_hd__inv_1
-Cdec_strobe DEC_STROBE VSS 20f
-Xload_strobe DEC_STROBE VSS VSS VDD VDD LOAD_STROBE sky130_fd_sc_hd__inv_1
-.ends rig
-
 VDD vdd 0 {vdd}
 
 * static logic levels
@@ -35,17 +9,101 @@ Rhigh vdd high 1k
 Rlow low 0 1k
 
 * lowest current: main 0.8 u, codes 0
-Xlow sum1 one1 strobe1 low low low low low low low vdd 0 rig
+Xbias_low vbn_low vbd_low vbt_low vbc_low 0 0 0 0 vdd vdd 0 bias_gen
+Xcal_low sum_low 0 0 vbn_low vdd 0 cal_inject
+XCsum_low sum_low 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
+Xpix_low0 sum_low low vbn_low 0 unit_source
+Xpix_low1 sum_low low vbn_low 0 unit_source
+Xpix_low2 sum_low low vbn_low 0 unit_source
+Xpix_low3 sum_low low vbn_low 0 unit_source
+Xpix_low4 sum_low low vbn_low 0 unit_source
+Xpix_low5 sum_low low vbn_low 0 unit_source
+Xpix_low6 sum_low low vbn_low 0 unit_source
+Xpix_low7 sum_low low vbn_low 0 unit_source
+Xpix_low8 sum_low low vbn_low 0 unit_source
+Xpix_low9 sum_low low vbn_low 0 unit_source
+Xpix_low10 sum_low low vbn_low 0 unit_source
+Xpix_low11 sum_low low vbn_low 0 unit_source
+Xtrim_one_low one_low low low low low low vbn_low vdd 0 trim_dac thr=0.5
+Xtrim_strobe_low strobe_low low low low low low vbn_low vdd 0 trim_dac thr=1.5
+Xcore_low sum_low one_low strobe_low dec_one_low dec_strobe_low out_main_low out_one_low out_strobe_low vbt_low vbc_low vdd 0 core
+Cdec_one_low dec_one_low 0 20f
+Xload_one_low dec_one_low 0 0 vdd vdd load_one_low sky130_fd_sc_hd__inv_1
+Cdec_strobe_low dec_strobe_low 0 20f
+Xload_strobe_low dec_strobe_low 0 0 vdd vdd load_strobe_low sky130_fd_sc_hd__inv_1
 
 * highest current: main 3.8 u, codes 31
-Xhigh sum2 one2 strobe2 high low high high high high high vdd 0 rig
+Xbias_high vbn_high vbd_high vbt_high vbc_high 0 0 0 0 vdd vdd 0 bias_gen
+Xcal_high sum_high 0 0 vbn_high vdd 0 cal_inject
+XCsum_high sum_high 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
+Xpix_high0 sum_high high vbn_high 0 unit_source
+Xpix_high1 sum_high high vbn_high 0 unit_source
+Xpix_high2 sum_high high vbn_high 0 unit_source
+Xpix_high3 sum_high low vbn_high 0 unit_source
+Xpix_high4 sum_high low vbn_high 0 unit_source
+Xpix_high5 sum_high low vbn_high 0 unit_source
+Xpix_high6 sum_high low vbn_high 0 unit_source
+Xpix_high7 sum_high low vbn_high 0 unit_source
+Xpix_high8 sum_high low vbn_high 0 unit_source
+Xpix_high9 sum_high low vbn_high 0 unit_source
+Xpix_high10 sum_high low vbn_high 0 unit_source
+Xpix_high11 sum_high low vbn_high 0 unit_source
+Xtrim_one_high one_high high high high high high vbn_high vdd 0 trim_dac thr=0.5
+Xtrim_strobe_high strobe_high high high high high high vbn_high vdd 0 trim_dac thr=1.5
+Xcore_high sum_high one_high strobe_high dec_one_high dec_strobe_high out_main_high out_one_high out_strobe_high vbt_high vbc_high vdd 0 core
+Cdec_one_high dec_one_high 0 20f
+Xload_one_high dec_one_high 0 0 vdd vdd load_one_high sky130_fd_sc_hd__inv_1
+Cdec_strobe_high dec_strobe_high 0 20f
+Xload_strobe_high dec_strobe_high 0 0 vdd vdd load_strobe_high sky130_fd_sc_hd__inv_1
 
 * twelve pixels at once: main 12.8 u
-Xfull sum3 one3 strobe3 high high high high high high high vdd 0 rig
+Xbias_full vbn_full vbd_full vbt_full vbc_full 0 0 0 0 vdd vdd 0 bias_gen
+Xcal_full sum_full 0 0 vbn_full vdd 0 cal_inject
+XCsum_full sum_full 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
+Xpix_full0 sum_full high vbn_full 0 unit_source
+Xpix_full1 sum_full high vbn_full 0 unit_source
+Xpix_full2 sum_full high vbn_full 0 unit_source
+Xpix_full3 sum_full high vbn_full 0 unit_source
+Xpix_full4 sum_full high vbn_full 0 unit_source
+Xpix_full5 sum_full high vbn_full 0 unit_source
+Xpix_full6 sum_full high vbn_full 0 unit_source
+Xpix_full7 sum_full high vbn_full 0 unit_source
+Xpix_full8 sum_full high vbn_full 0 unit_source
+Xpix_full9 sum_full high vbn_full 0 unit_source
+Xpix_full10 sum_full high vbn_full 0 unit_source
+Xpix_full11 sum_full high vbn_full 0 unit_source
+Xtrim_one_full one_full high high high high high vbn_full vdd 0 trim_dac thr=0.5
+Xtrim_strobe_full strobe_full high high high high high vbn_full vdd 0 trim_dac thr=1.5
+Xcore_full sum_full one_full strobe_full dec_one_full dec_strobe_full out_main_full out_one_full out_strobe_full vbt_full vbc_full vdd 0 core
+Cdec_one_full dec_one_full 0 20f
+Xload_one_full dec_one_full 0 0 vdd vdd load_one_full sky130_fd_sc_hd__inv_1
+Cdec_strobe_full dec_strobe_full 0 20f
+Xload_strobe_full dec_strobe_full 0 0 vdd vdd load_strobe_full sky130_fd_sc_hd__inv_1
 
 * twelve pixels with the input held, for the positive loop alone
-Xpos sum4 one4 strobe4 high high high high high high high vdd 0 rig
-Chold sum4 0 1u
+Xbias_pos vbn_pos vbd_pos vbt_pos vbc_pos 0 0 0 0 vdd vdd 0 bias_gen
+Xcal_pos sum_pos 0 0 vbn_pos vdd 0 cal_inject
+XCsum_pos sum_pos 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
+Xpix_pos0 sum_pos high vbn_pos 0 unit_source
+Xpix_pos1 sum_pos high vbn_pos 0 unit_source
+Xpix_pos2 sum_pos high vbn_pos 0 unit_source
+Xpix_pos3 sum_pos high vbn_pos 0 unit_source
+Xpix_pos4 sum_pos high vbn_pos 0 unit_source
+Xpix_pos5 sum_pos high vbn_pos 0 unit_source
+Xpix_pos6 sum_pos high vbn_pos 0 unit_source
+Xpix_pos7 sum_pos high vbn_pos 0 unit_source
+Xpix_pos8 sum_pos high vbn_pos 0 unit_source
+Xpix_pos9 sum_pos high vbn_pos 0 unit_source
+Xpix_pos10 sum_pos high vbn_pos 0 unit_source
+Xpix_pos11 sum_pos high vbn_pos 0 unit_source
+Xtrim_one_pos one_pos high high high high high vbn_pos vdd 0 trim_dac thr=0.5
+Xtrim_strobe_pos strobe_pos high high high high high vbn_pos vdd 0 trim_dac thr=1.5
+Xcore_pos sum_pos one_pos strobe_pos dec_one_pos dec_strobe_pos out_main_pos out_one_pos out_strobe_pos vbt_pos vbc_pos vdd 0 core
+Cdec_one_pos dec_one_pos 0 20f
+Xload_one_pos dec_one_pos 0 0 vdd vdd load_one_pos sky130_fd_sc_hd__inv_1
+Cdec_strobe_pos dec_strobe_pos 0 20f
+Xload_strobe_pos dec_strobe_pos 0 0 vdd vdd load_strobe_pos sky130_fd_sc_hd__inv_1
+Chold sum_pos 0 1u
 
 * injection sources
 * The series injection is a current source across the test resistor (XR3, or
@@ -53,29 +111,29 @@ Chold sum4 0 1u
 * the bench does not know. Each cut is therefore solved from both runs for the
 * link conductance, the admittance on each side and the transconductance of
 * the loop, and the return ratio is formed from those.
-Iser_main_low sum1 xlow.xcore.xmain.nd dc 0 ac 0
-Ishu_main_low 0 sum1 dc 0 ac 0
-Iser_main_high sum2 xhigh.xcore.xmain.nd dc 0 ac 0
-Ishu_main_high 0 sum2 dc 0 ac 0
-Iser_main_full sum3 xfull.xcore.xmain.nd dc 0 ac 0
-Ishu_main_full 0 sum3 dc 0 ac 0
-Iser_positive xpos.xcore.xmain.y xpos.xcore.xmain.d dc 0 ac 0
-Ishu_positive 0 xpos.xcore.xmain.y dc 0 ac 0
-Iser_one_low one1 xlow.xcore.xone.nd dc 0 ac 0
-Ishu_one_low 0 one1 dc 0 ac 0
-Iser_one_high one2 xhigh.xcore.xone.nd dc 0 ac 0
-Ishu_one_high 0 one2 dc 0 ac 0
-Iser_strobe_low strobe1 xlow.xcore.xstrobe.nd dc 0 ac 0
-Ishu_strobe_low 0 strobe1 dc 0 ac 0
-Iser_strobe_high strobe2 xhigh.xcore.xstrobe.nd dc 0 ac 0
-Ishu_strobe_high 0 strobe2 dc 0 ac 0
+Iser_main_low sum_low xcore_low.xmain.nd dc 0 ac 0
+Ishu_main_low 0 sum_low dc 0 ac 0
+Iser_main_high sum_high xcore_high.xmain.nd dc 0 ac 0
+Ishu_main_high 0 sum_high dc 0 ac 0
+Iser_main_full sum_full xcore_full.xmain.nd dc 0 ac 0
+Ishu_main_full 0 sum_full dc 0 ac 0
+Iser_positive xcore_pos.xmain.y xcore_pos.xmain.d dc 0 ac 0
+Ishu_positive 0 xcore_pos.xmain.y dc 0 ac 0
+Iser_one_low one_low xcore_low.xone.nd dc 0 ac 0
+Ishu_one_low 0 one_low dc 0 ac 0
+Iser_one_high one_high xcore_high.xone.nd dc 0 ac 0
+Ishu_one_high 0 one_high dc 0 ac 0
+Iser_strobe_low strobe_low xcore_low.xstrobe.nd dc 0 ac 0
+Ishu_strobe_low 0 strobe_low dc 0 ac 0
+Iser_strobe_high strobe_high xcore_high.xstrobe.nd dc 0 ac 0
+Ishu_strobe_high 0 strobe_high dc 0 ac 0
 
 .control
 set num_threads=1
 op
 
 * check the input levels
-print v(sum1) v(sum2) v(sum3) v(one1) v(one2) v(strobe1) v(strobe2)
+print v(sum_low) v(sum_high) v(sum_full) v(one_low) v(one_high) v(strobe_low) v(strobe_high)
 
 * inject at main_low, main_high, main_full, positive
 alter Iser_main_low acmag=1
@@ -98,10 +156,10 @@ alter Ishu_main_full acmag=0
 alter Ishu_positive acmag=0
 
 * solve the cut at main_low
-let an = ac1.v(xlow.xcore.xmain.nd)
-let ai = ac1.v(sum1)
-let bn = v(xlow.xcore.xmain.nd)
-let bi = v(sum1)
+let an = ac1.v(xcore_low.xmain.nd)
+let ai = ac1.v(sum_low)
+let bn = v(xcore_low.xmain.nd)
+let bi = v(sum_low)
 let det = ai*bn - an*bi
 let gl = (-bi - ai)/det
 let yy = (an - ai + bn - bi)/(-det)
@@ -126,10 +184,10 @@ else
 end
 
 * solve the cut at main_high
-let an = ac1.v(xhigh.xcore.xmain.nd)
-let ai = ac1.v(sum2)
-let bn = v(xhigh.xcore.xmain.nd)
-let bi = v(sum2)
+let an = ac1.v(xcore_high.xmain.nd)
+let ai = ac1.v(sum_high)
+let bn = v(xcore_high.xmain.nd)
+let bi = v(sum_high)
 let det = ai*bn - an*bi
 let gl = (-bi - ai)/det
 let yy = (an - ai + bn - bi)/(-det)
@@ -154,10 +212,10 @@ else
 end
 
 * solve the cut at main_full
-let an = ac1.v(xfull.xcore.xmain.nd)
-let ai = ac1.v(sum3)
-let bn = v(xfull.xcore.xmain.nd)
-let bi = v(sum3)
+let an = ac1.v(xcore_full.xmain.nd)
+let ai = ac1.v(sum_full)
+let bn = v(xcore_full.xmain.nd)
+let bi = v(sum_full)
 let det = ai*bn - an*bi
 let gl = (-bi - ai)/det
 let yy = (an - ai + bn - bi)/(-det)
@@ -182,10 +240,10 @@ else
 end
 
 * solve the cut at positive
-let an = ac1.v(xpos.xcore.xmain.d)
-let ai = ac1.v(xpos.xcore.xmain.y)
-let bn = v(xpos.xcore.xmain.d)
-let bi = v(xpos.xcore.xmain.y)
+let an = ac1.v(xcore_pos.xmain.d)
+let ai = ac1.v(xcore_pos.xmain.y)
+let bn = v(xcore_pos.xmain.d)
+let bi = v(xcore_pos.xmain.y)
 let det = ai*bn - an*bi
 let gl = (-bi - ai)/det
 let yy = (an - ai + bn - bi)/(-det)
@@ -210,10 +268,10 @@ alter Ishu_one_low acmag=0
 alter Ishu_one_high acmag=0
 
 * solve the cut at one_low
-let an = ac3.v(xlow.xcore.xone.nd)
-let ai = ac3.v(one1)
-let bn = v(xlow.xcore.xone.nd)
-let bi = v(one1)
+let an = ac3.v(xcore_low.xone.nd)
+let ai = ac3.v(one_low)
+let bn = v(xcore_low.xone.nd)
+let bi = v(one_low)
 let det = ai*bn - an*bi
 let gl = (-bi - ai)/det
 let yy = (an - ai + bn - bi)/(-det)
@@ -238,10 +296,10 @@ else
 end
 
 * solve the cut at one_high
-let an = ac3.v(xhigh.xcore.xone.nd)
-let ai = ac3.v(one2)
-let bn = v(xhigh.xcore.xone.nd)
-let bi = v(one2)
+let an = ac3.v(xcore_high.xone.nd)
+let ai = ac3.v(one_high)
+let bn = v(xcore_high.xone.nd)
+let bi = v(one_high)
 let det = ai*bn - an*bi
 let gl = (-bi - ai)/det
 let yy = (an - ai + bn - bi)/(-det)
@@ -278,10 +336,10 @@ alter Ishu_strobe_low acmag=0
 alter Ishu_strobe_high acmag=0
 
 * solve the cut at strobe_low
-let an = ac5.v(xlow.xcore.xstrobe.nd)
-let ai = ac5.v(strobe1)
-let bn = v(xlow.xcore.xstrobe.nd)
-let bi = v(strobe1)
+let an = ac5.v(xcore_low.xstrobe.nd)
+let ai = ac5.v(strobe_low)
+let bn = v(xcore_low.xstrobe.nd)
+let bi = v(strobe_low)
 let det = ai*bn - an*bi
 let gl = (-bi - ai)/det
 let yy = (an - ai + bn - bi)/(-det)
@@ -306,10 +364,10 @@ else
 end
 
 * solve the cut at strobe_high
-let an = ac5.v(xhigh.xcore.xstrobe.nd)
-let ai = ac5.v(strobe2)
-let bn = v(xhigh.xcore.xstrobe.nd)
-let bi = v(strobe2)
+let an = ac5.v(xcore_high.xstrobe.nd)
+let ai = ac5.v(strobe_high)
+let bn = v(xcore_high.xstrobe.nd)
+let bi = v(strobe_high)
 let det = ai*bn - an*bi
 let gl = (-bi - ai)/det
 let yy = (an - ai + bn - bi)/(-det)
