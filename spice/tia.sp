@@ -4,42 +4,49 @@
 * pmos bias
 XMB1 PB VBT VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 10 uA copy of the VBT diode
-XMB2 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* reference for the pmos sources, L=1 like its copies
+XMB2 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* follower reference at a low current density, so XMPF keeps its V_DS under a high OUT
+XMB3 PB2 VBT VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 20 uA copy of the VBT diode for the XMP2 reference
+XMB4 PB2 PB2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5.5 L=0.8 ad=1.595 as=1.595 pd=11.58 ps=11.58
+* one finger of XMP2, so the copy is eight times 20 uA
 
 * input device
-XM1 ND G VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* W/L=10 sets gm1, and with it about 3.4 kOhm at OUT near 1 u
-XM5 IN VBT VSS VSS sky130_fd_pr__nfet_01v8 W=18 L=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-* 90 uA takes the current of XM2 and leaves XM1 a floor near 10 uA
+XM1 ND G VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4.8 L=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18
+* W/L near 10 gives gm1 near 0.2 mS at 20 uA and still sources 270 uA with twelve pixels at slow
+XM5 IN VBT VSS VSS sky130_fd_pr__nfet_01v8 W=34.8 L=1 nf=2 ad=5.046 as=10.092 pd=35.38 ps=70.76
+* sinks the 200 uA of XM2 and leaves XM1 a floor near 20 uA at tt
 XR3 ND IN VSS sky130_fd_pr__res_high_po_1p41 l=1
 * 0.5 kOhm test point, the stability bench injects across it
 
 * negative loop
-XM2 G Y IN VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* common gate, wide for gm2 near 1 mS at the input
-XR1 VDD G VSS sky130_fd_pr__res_high_po_0p35 l=19
-* 22 kOhm, loop gain gm1 R1 near 5, which leaves 60 deg at 3.8 u
-XMP2 G PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* 60 uA more in XM2 for its gm, without a larger drop on XR1
+XM2 G Y IN VSS sky130_fd_pr__nfet_01v8_lvt W=28 L=0.3 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
+* common gate at 200 uA, gm2 near 3 mS at slow puts the input pole above the loop crossover
+XR1 VDD G VSS sky130_fd_pr__res_high_po_0p35 l=25
+* 29 kOhm, with the output resistance of XM2 and XMP2 it sets 3.7 to 4.5 kOhm per unit
+XMP2 G PB2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=44 L=0.8 nf=8 ad=6.38 as=7.975 pd=46.32 ps=57.9
+* carries most of the current of XM2, V_DSAT below the V_SG of XM1 at fast
 
 * positive loop
-XM3 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 1/24 of XM1, which keeps the positive loop well below unity
+XRS3 VDD S3 VSS sky130_fd_pr__res_high_po_0p35 l=25
+* 29 kOhm degenerates XM3, so the positive loop gain does not follow the input current
+XM3 D G S3 VDD sky130_fd_pr__pfet_01v8_lvt W=0.6 L=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* a small copy of XM1 drives the positive loop
 XM4 D D VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* diode near the current density of XM2, so Y tracks its Vgs
+* diode at 20 uA, so Y tracks the V_GS of XM2
 XR2 Y D VSS sky130_fd_pr__res_high_po_0p35 l=29
-* 33 kOhm at 20 uA lifts Y so the input sits near 0.52 V
-XMPY Y PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 20 uA level shift current
-XC1 Y VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7
-* 0.1 pF holds the gate of XM2 still at high frequency
+* 33 kOhm lifts Y by about 0.45 V, the input sits near 0.43 V at slow
+XRY VDD Y VSS sky130_fd_pr__res_high_po_0p35 l=27
+* feeds XR2 from the supply rather than a current source; the lower impedance at Y
+* cuts the positive loop gain at 12.8 u to about a third, and the input level follows VDD
+XC1 Y VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+* 0.5 pF holds Y still against the gate capacitance of XM2 to G and IN
 
 * output follower
-XMF VSS G OUT OUT sky130_fd_pr__pfet_01v8_lvt W=30 L=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMF VSS G OUT OUT sky130_fd_pr__pfet_01v8_lvt W=26 L=0.35 nf=4 ad=3.77 as=5.655 pd=27.16 ps=40.74
 * pmos follower in its own well, wide so its low Vsg leaves XMPF saturated
-XMPF OUT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 50 uA, low enough to stay saturated under OUT at slow and fast
+XMPF OUT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=0.5 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+* 50 uA at the current density of XMB2, saturated under OUT at every corner
 
 * wire loads
 XCw_g G VSS sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
@@ -50,8 +57,12 @@ XCw_y Y VSS sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 * gate wire of XM2
 XCw_d D VSS sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 * drain of XM3 and XM4
+XCw_s3 S3 VSS sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+* source of XM3
 XCw_pb PB VSS sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
-* pmos bias rail
+* follower bias rail
+XCw_pb2 PB2 VSS sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+* XMP2 bias rail
 XCw_out OUT VSS sky130_fd_pr__cap_mim_m3_1 W=2.7 L=2.7
 * output wire to two comparators
 .ends tia
