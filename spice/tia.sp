@@ -12,18 +12,19 @@ XMB4 PB2 PB2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5.5 L=0.8 ad=1.595 as=1.595 p
 * one finger of XMP2, so the copy is eight times 20 uA
 
 * input device
-XM1 ND G VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4.8 L=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18
-* W/L near 10 gives gm1 near 0.2 mS at 20 uA and still sources 270 uA with twelve pixels at slow
-XM5 IN VBT VSS VSS sky130_fd_pr__nfet_01v8 W=34.8 L=1 nf=2 ad=5.046 as=10.092 pd=35.38 ps=70.76
-* sinks the 200 uA of XM2 and leaves XM1 a floor near 20 uA at tt
+XM1 ND G VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4.4 L=0.5 ad=1.276 as=1.276 pd=9.38 ps=9.38
+* W/L near 9 gives gm1 near 0.2 mS at 25 uA and still sources 270 uA with twelve pixels at slow
+XM5 IN VBT VSS VSS sky130_fd_pr__nfet_01v8 W=35.3 L=1 nf=2 ad=5.1185 as=10.237 pd=35.88 ps=71.76
+* sinks the 200 uA of XM2 and leaves XM1 a floor near 25 uA at tt, enough loop gain for
+* the ONE replica at 0.5 u on a fast corner
 XR3 ND IN VSS sky130_fd_pr__res_high_po_1p41 l=1
 * 0.5 kOhm test point, the stability bench injects across it
 
 * negative loop
 XM2 G Y IN VSS sky130_fd_pr__nfet_01v8_lvt W=28 L=0.3 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
 * common gate at 200 uA, gm2 near 3 mS at slow puts the input pole above the loop crossover
-XR1 VDD G VSS sky130_fd_pr__res_high_po_0p35 l=25
-* 29 kOhm, with the output resistance of XM2 and XMP2 it sets 3.7 to 4.5 kOhm per unit
+XR1 VDD G VSS sky130_fd_pr__res_high_po_0p35 l=30
+* 35 kOhm, the output resistance of XM2 and XMP2 then sets most of the load at G
 XMP2 G PB2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=44 L=0.8 nf=8 ad=6.38 as=7.975 pd=46.32 ps=57.9
 * carries most of the current of XM2, V_DSAT below the V_SG of XM1 at fast
 
