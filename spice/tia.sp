@@ -38,8 +38,8 @@ XM4 D D VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 p
 XR2 Y D VSS sky130_fd_pr__res_high_po_0p35 l=29
 * 33 kOhm lifts Y by about 0.45 V, the input sits near 0.43 V at slow
 XRY VDD Y VSS sky130_fd_pr__res_high_po_0p35 l=27
-* feeds XR2 from the supply rather than a current source; the lower impedance at Y
-* cuts the positive loop gain at 12.8 u to about a third, and the input level follows VDD
+* feeds XR2 from the supply, not from a current source: the lower impedance at Y weakens
+* the positive loop at high input current, and the input level follows VDD
 XC1 Y VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 * 0.5 pF holds Y still against the gate capacitance of XM2 to G and IN
 
