@@ -179,8 +179,14 @@ if unity_main_low > 0
   echo main_low: dc loop gain $&low_main_low, unity at $&unity_main_low Hz
   echo pm_main_deg = $&pm_main_low
 else
-  echo error: no unity crossing at main_low
-  quit 1
+  if vecmax(mag_main_low) < 1
+    let peak_main_low = vecmax(mag_main_low)
+    echo main_low: loop gain at most $&peak_main_low, below unity at every frequency, so no phase margin is needed
+    echo pm_main_deg = 180
+  else
+    echo error: no unity crossing at main_low
+    quit 1
+  end
 end
 
 * solve the cut at main_high
@@ -207,8 +213,14 @@ if unity_main_high > 0
   echo main_high: dc loop gain $&low_main_high, unity at $&unity_main_high Hz
   echo pm_main_deg = $&pm_main_high
 else
-  echo error: no unity crossing at main_high
-  quit 1
+  if vecmax(mag_main_high) < 1
+    let peak_main_high = vecmax(mag_main_high)
+    echo main_high: loop gain at most $&peak_main_high, below unity at every frequency, so no phase margin is needed
+    echo pm_main_deg = 180
+  else
+    echo error: no unity crossing at main_high
+    quit 1
+  end
 end
 
 * solve the cut at main_full
@@ -235,8 +247,14 @@ if unity_main_full > 0
   echo main_full: dc loop gain $&low_main_full, unity at $&unity_main_full Hz
   echo pm_main_full_deg = $&pm_main_full
 else
-  echo error: no unity crossing at main_full
-  quit 1
+  if vecmax(mag_main_full) < 1
+    let peak_main_full = vecmax(mag_main_full)
+    echo main_full: loop gain at most $&peak_main_full, below unity at every frequency, so no phase margin is needed
+    echo pm_main_full_deg = 180
+  else
+    echo error: no unity crossing at main_full
+    quit 1
+  end
 end
 
 * solve the cut at positive
@@ -291,8 +309,14 @@ if unity_one_low > 0
   echo one_low: dc loop gain $&low_one_low, unity at $&unity_one_low Hz
   echo pm_one_deg = $&pm_one_low
 else
-  echo error: no unity crossing at one_low
-  quit 1
+  if vecmax(mag_one_low) < 1
+    let peak_one_low = vecmax(mag_one_low)
+    echo one_low: loop gain at most $&peak_one_low, below unity at every frequency, so no phase margin is needed
+    echo pm_one_deg = 180
+  else
+    echo error: no unity crossing at one_low
+    quit 1
+  end
 end
 
 * solve the cut at one_high
@@ -319,8 +343,14 @@ if unity_one_high > 0
   echo one_high: dc loop gain $&low_one_high, unity at $&unity_one_high Hz
   echo pm_one_deg = $&pm_one_high
 else
-  echo error: no unity crossing at one_high
-  quit 1
+  if vecmax(mag_one_high) < 1
+    let peak_one_high = vecmax(mag_one_high)
+    echo one_high: loop gain at most $&peak_one_high, below unity at every frequency, so no phase margin is needed
+    echo pm_one_deg = 180
+  else
+    echo error: no unity crossing at one_high
+    quit 1
+  end
 end
 
 * inject at strobe_low, strobe_high
@@ -359,8 +389,14 @@ if unity_strobe_low > 0
   echo strobe_low: dc loop gain $&low_strobe_low, unity at $&unity_strobe_low Hz
   echo pm_strobe_deg = $&pm_strobe_low
 else
-  echo error: no unity crossing at strobe_low
-  quit 1
+  if vecmax(mag_strobe_low) < 1
+    let peak_strobe_low = vecmax(mag_strobe_low)
+    echo strobe_low: loop gain at most $&peak_strobe_low, below unity at every frequency, so no phase margin is needed
+    echo pm_strobe_deg = 180
+  else
+    echo error: no unity crossing at strobe_low
+    quit 1
+  end
 end
 
 * solve the cut at strobe_high
@@ -387,8 +423,14 @@ if unity_strobe_high > 0
   echo strobe_high: dc loop gain $&low_strobe_high, unity at $&unity_strobe_high Hz
   echo pm_strobe_deg = $&pm_strobe_high
 else
-  echo error: no unity crossing at strobe_high
-  quit 1
+  if vecmax(mag_strobe_high) < 1
+    let peak_strobe_high = vecmax(mag_strobe_high)
+    echo strobe_high: loop gain at most $&peak_strobe_high, below unity at every frequency, so no phase margin is needed
+    echo pm_strobe_deg = 180
+  else
+    echo error: no unity crossing at strobe_high
+    quit 1
+  end
 end
 .endc
 .end

@@ -22,15 +22,16 @@ XN4 VDD INB S VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 * starving device
 XN2 S VBD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * W=2 lowers V_DSAT so S clears it by 0.15 V at the trip point at code 31, L=3 for matching
-XC1 N1 VSS sky130_fd_pr__cap_mim_m3_1 W=2.7 L=2.7
-* 17 fF swamps the corner-dependent junction and gate load
+XC1 N1 VSS sky130_fd_pr__cap_mim_m3_1 W=2.0 L=2.0
+* 8 fF, which with the gates of the trip inverter gives about 10 ns for four cells at WIDTH 16 at slow
 
 * trip inverter
-XP2 TRIP N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* weak so the trip point sits low, lvt so it still switches at slow
-XN3 TRIP N1 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* W=3 pulls the trip point towards the NMOS threshold, so the N1 swing grows at fast and shrinks at slow
-* and partly cancels the spread of the reference current
+XP2 TRIP N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.26 L=0.525 ad=0.37 as=0.37 pd=3.1 ps=3.1
+* weak so the trip point sits low, lvt so it still switches at slow, 0.66 um2 for matching
+XN3 TRIP N1 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* strong, so the trip point sits near the NMOS threshold and the N1 swing grows at fast and shrinks
+* at slow, which partly cancels the spread of the reference current; 1.2 um2 because the trip point
+* mismatch sets most of the pulse width spread
 
 * output buffer
 * TRIP rises slowly through the weak XP2. Two inverters give OUT a sharp edge, so a cell in the
