@@ -158,16 +158,15 @@ def pwl_line(name, nodes, points, high=None):
 def clock_plan(bench, stop_ns):
     """(first edge, cycles) of the clock that runs from a few cycles before the reset release.
 
-    A few cycles right after the supply ramp apply the asynchronous reset to the logic. The
-    function bench then keeps the clock running to its end, as in normal operation. The window
-    and threshold benches start it again shortly before the release and stop it some cycles
-    after CAL_DONE to save run time, because the logic then only holds its outputs."""
+    A few cycles right after the supply ramp apply the asynchronous reset to the logic, and the
+    clock starts again shortly before the release. The function bench keeps it running to its
+    end, as in normal operation. The window and threshold benches stop it some cycles after
+    CAL_DONE to save run time, because the logic then only holds its outputs."""
     release = RELEASE_NS[bench]
+    first = CLOCK_FIRST_NS + CLOCK_PERIOD_NS * ((release - 50.0 - CLOCK_FIRST_NS) // CLOCK_PERIOD_NS)
     if bench == "function":
-        first = SUPPLY_RAMP_NS + CLOCK_FIRST_NS + RESET_CYCLES * CLOCK_PERIOD_NS
         cycles = int((stop_ns - first) // CLOCK_PERIOD_NS) + 1
     else:
-        first = CLOCK_FIRST_NS + CLOCK_PERIOD_NS * ((release - 50.0 - CLOCK_FIRST_NS) // CLOCK_PERIOD_NS)
         cycles = int((release - first) // CLOCK_PERIOD_NS) + 1 + CAL_CYCLES + CLOCK_AFTER_DONE_CYCLES
     return first, cycles
 
