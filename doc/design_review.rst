@@ -105,3 +105,125 @@ Cases of the second review
        locked during the ramp would drift.
      - ``startup`` prints the settling time after both ramps (own row ``startup_settle``);
        ``function`` releases reset exactly 1 us after its 100 ns ramp ends.
+
+Findings of the review of the first build
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R9
+     - No wire load sat inside ``tia`` or ``comparator``, so the window and latency of the
+       schematic would shrink and grow on extraction.
+     - serious
+     - Estimated wire loads (XCw) inside both blocks while they were schematics, then the drawn
+       core with its extracted wiring in their place.
+     - ``make schematic-margins`` (record in ``doc/records/schematic_margins.txt``); ``window``
+       and ``latency`` rows on the extracted core.
+   * - R10
+     - Pixel pulse widths under mismatch were never simulated; the pixel-to-replica ratio had a
+       sigma of 1.5 %.
+     - serious
+     - The delay cell's trip pair is sized for matching; the window bench prints every pulse
+       width, and own rows hold pulse width and window over fixed-seed samples at slow.
+     - ``make pulse-spread``; rows ``pulse_width_mismatch`` and ``window_mismatch``.
+   * - R11
+     - Slow is not the slowest corner for the STROBE path: at ss, 1.62 V and 85 C the latency
+       is 0.2 ns longer than at -20 C.
+     - serious
+     - Window and latency are held at slow and 85 C as well.
+     - rows ``window_hot`` and ``latency_hot``.
+   * - R12
+     - The main TIA kept 54.8 deg at 3.8 u at ff, 1.98 V, -20 C with high R and C, and less at
+       12.8 u, with a positive loop gain of 0.73.
+     - serious
+     - The TIA was resized (more current in XM2, 0.5 pF of C1, a degenerated positive loop).
+     - ``signoff/crossed.toml``: stability, tia and core benches at eight crossed corners.
+   * - R13
+     - Headroom at crossed corners: XM2, XMPF, the comparator pair and XMPY were near or in
+       triode.
+     - moderate
+     - XMPY replaced by a resistor, the follower and XMP2 biases at lower current density, XM2
+       with more V_DS, the comparator pair resized.
+     - ``tia_headroom`` and ``comparator`` benches with ``--schematic``; operating-point tables
+       in the design notes.
+   * - R14
+     - CI took 45 to 55 minutes on 8 cores and 304 CPU-minutes of benches.
+     - serious
+     - Clock only while the logic works, shorter window slots, start-up ramps in separate runs,
+       looser absolute tolerances in the threshold bench, a 20 ps step cap for the core block
+       bench.
+     - the CI log: wall time and each bench's CPU time against its share.
+   * - R15
+     - The width lock compared the replica plus the logic-boundary delays with one period, so
+       pulses came out 2.32 ns at slow.
+     - moderate
+     - WIDTH_SAMPLE leaves the logic one period after WIDTH_START through an equal path and
+       clocks a flip-flop beside the replica; a kit buffer offsets the launch by half a step.
+     - ``logic`` bench case ``sequence``; rows ``pulse_width`` and ``pulse_width_window``.
+   * - R16
+     - The threshold bench divided by a thirteenth unit source with its own mismatch draw.
+     - minor
+     - The unit is the mean current of the twelve pixel sources, switched on after the ramps.
+     - ``threshold`` rows; ``tests/test_threshold_post.py``.
+   * - R17
+     - ``make row`` printed nothing for minutes, no codes and no event list on failure, and
+       design notes quoted benches that no configuration ran.
+     - moderate
+     - Progress from the co-simulated logic's cycle count, the codes and every event with its
+       skew and expected decision, a verdict line, ``make row-plot``, and every quoted bench
+       listed in a configuration.
+     - ``make row`` on a fresh clone.
+   * - R18
+     - Trapezoidal steps capped at 0.25 ns read pixel pulses up to 0.055 ns off.
+     - serious
+     - Gear steps capped at 0.1 ns in the function and window benches.
+     - the convergence run in the design notes.
+
+Findings of the review of the plan for corners and the drawn core
+-----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R19
+     - The plan's window and threshold runs alone would take over 250 CPU-minutes.
+     - serious
+     - The window bench also prints the pulse widths; slots of the skew plus 8 ns; start-up
+       ramps in separate runs; the hot end as ``at = {temp = 85}`` only.
+     - the CI log.
+   * - R20
+     - The schematic targets need the block budgets (comparator 0.45 ns, TIA 0.2 ns, overlap
+       0.58 ns at slow and 85 C).
+     - serious
+     - Faster TIA and comparator with wire loads; the lock centred on half a step.
+     - ``tia`` and ``comparator`` benches at slow and 85 C; ``overlap_ns`` from the window
+       bench; ``make schematic-margins``.
+   * - R21
+     - Own rows of 1.8 ns and 2.1 ns would fail by design once extracted.
+     - serious
+     - Own rows carry the specification's limits; the schematic margins are a make target.
+     - ``make schematic-margins``.
+   * - R22
+     - Inner-net probes of nested cores and resistor names do not survive extraction.
+     - serious
+     - The stability bench instantiates its cores at the top level; the noise bench finds poly
+       resistors by their ``.rbody`` name pattern.
+     - ``phase_margin_*`` and ``noise`` rows on the extracted core; ``tests/test_noise.py``.
+   * - R23
+     - Once the core is drawn, benches that instantiate ``tia`` or ``comparator`` stop.
+     - serious
+     - Those benches hold the core with its other parts idle.
+     - ``tia_recovery`` and the crossed rows on the extracted core.

@@ -17,7 +17,11 @@ Xtrim_strobe IN_STROBE T_STROBE0 T_STROBE1 T_STROBE2 T_STROBE3 T_STROBE4 VBN VDD
 Xcore SUM IN_ONE IN_STROBE DEC_ONE DEC_STROBE OUT_MAIN OUT_ONE OUT_STROBE VBT VBC VDD VSS core
 
 * pulse width replica
-Xwidth WIDTH_START WIDTH_END VBD VDD VSS width_replica
+* One kit buffer delays the launch by about 0.1 ns against the sample, half a WIDTH step, so the
+* search, which keeps the last code whose replica is still slower than the period, ends centred
+* on 10 ns rather than up to one step above it.
+Xwidth_offset WIDTH_START VSS VSS VDD VDD WIDTH_LAUNCH sky130_fd_sc_hd__buf_1
+Xwidth WIDTH_LAUNCH WIDTH_END VBD VDD VSS width_replica
 
 * replica end, captured one period after the launch
 * WIDTH_SAMPLE leaves the logic through a cell and bridge equal to those of WIDTH_START, so the
