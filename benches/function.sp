@@ -4,7 +4,7 @@ Function of the whole row after calibration
 .include $ROOT/benches/row_fixture.sp
 .include $ROOT/benches/stimulus/function_triggers.inc
 
-.tran 0.1n {stop_time}
+.tran 0.05n {stop_time}
 .control
 set wr_singlescale
 set wr_vecnames

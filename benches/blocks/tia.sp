@@ -1,13 +1,14 @@
 TIA block response
-.option num_threads=1
+.option num_threads=1 method=gear
+.include $ROOT/spice/core.sp
 
 VDD vdd 0 {vdd}
-Vtia vdd_tia 0 {vdd}
+Vcore vdd_core 0 {vdd}
 
 * bias and input network of the main TIA
 Xbias VBN VBD VBT VBC 0 0 0 0 vdd vdd 0 bias_gen
 Xcal sum 0 0 VBN vdd 0 cal_inject
-Csum sum 0 0.5p
+XCsum sum 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
 Vsense sum pix 0
 
 * one pixel for 40 ns, then one for 2.5 ns, then all twelve for 2.5 ns
@@ -28,24 +29,28 @@ Xpix9 pix en_all VBN 0 unit_source
 Xpix10 pix en_all VBN 0 unit_source
 Xpix11 pix en_all VBN 0 unit_source
 
-* device under test, loaded by the two comparator inputs
-Xdut sum out VBT vdd_tia 0 tia
-Xcomp_one ref_one out dec_one VBC vdd 0 comparator
-Xcomp_strobe ref_strobe out dec_strobe VBC vdd 0 comparator
-Vref_one ref_one 0 1.2
-Vref_strobe ref_strobe 0 1.2
+* replicas at code 16
+Xtrim_one in_one 0 0 0 0 vdd VBN vdd 0 trim_dac thr=0.5
+Xtrim_strobe in_strobe 0 0 0 0 vdd VBN vdd 0 trim_dac thr=1.5
 
-.save v(out) v(sum) i(Vsense) i(Vtia)
+* the main TIA under test inside the core, its decisions each loaded by 20 fF and a kit inverter
+Xcore sum in_one in_strobe dec_one dec_strobe out out_one out_strobe VBT VBC vdd_core 0 core
+XCdec_one dec_one 0 sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0
+Xload_one dec_one 0 0 vdd vdd load_one sky130_fd_sc_hd__inv_1
+XCdec_strobe dec_strobe 0 sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0
+Xload_strobe dec_strobe 0 0 vdd vdd load_strobe sky130_fd_sc_hd__inv_1
+
+.save v(out) v(sum) i(Vsense) i(Vcore)
 
 .control
 set num_threads=1
-tran 5p 125n
+tran 5p 125n 0 20p
 
 * idle level and current
 meas tran idle_out avg v(out) from=6n to=9.5n
 meas tran idle_in avg v(sum) from=6n to=9.5n
-meas tran idle_current avg i(Vtia) from=6n to=9.5n
-let idle_ma = -idle_current*1e3
+meas tran idle_current avg i(Vcore) from=6n to=9.5n
+let core_idle_ma = -idle_current*1e3
 
 * settled response to one unit
 meas tran unit_current avg i(Vsense) from=45n to=49.5n
@@ -73,7 +78,7 @@ let peak_one_units = one_swing/volts_per_unit
 
 * twelve-unit 2.5 ns pulse
 meas tran full_edge when i(Vsense)=120u rise=1 from=99n
-meas tran full_fall when i(Vsense)=120u fall=1 from=99n
+meas tran full_fall when i(Vsense)=120u fall=1 from=101n
 meas tran full_low min v(out) from=100n to=106n
 let full_swing = idle_out - full_low
 let full_10 = idle_out - 0.1*full_swing
@@ -92,7 +97,7 @@ meas tran recovered when deviation=0 cross=last from=full_fall
 let recovery_ns = (recovered - full_fall)*1e9
 
 if recovered > 0
-  echo idle_ma = $&idle_ma
+  echo core_idle_ma = $&core_idle_ma
   echo idle_in_v = $&idle_in
   echo idle_out_v = $&idle_out
   echo unit_ua = $&unit_ua
