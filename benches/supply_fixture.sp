@@ -7,8 +7,12 @@
 * here are logic bridges and d_cosim, which have no analog state to integrate.
 .option xtrtol=7
 
-* Integrate with gear, because trapezoidal steps ring on the pixel pulse edges
-.option method=gear
+* Integrate with gear, because trapezoidal steps ring on the pixel pulse edges. The function
+* and window decks cap the step at 0.05 ns, because truncation control alone let the pixel
+* pulses scatter by 0.12 ns at tt; the threshold deck, which times no pulse, caps it at 1 ns.
+* The absolute tolerances of 0.1 nA and 10 uV lie far below a trim step (1 uA), a TIA step
+* (3.5 mV) and the delay cell ramp current (a few uA). doc/design_notes.rst gives the runs.
+.option method=gear abstol=1e-10 vntol=1e-5
 
 * supply: 100 ns ramp through 1 ohm
 Vdd vdd_source 0 pwl(0 0 100n {vdd})

@@ -3,9 +3,6 @@ Thresholds before and after trim from current ramps
 
 .include $ROOT/benches/supply_fixture.sp
 
-* Loosen the absolute tolerances to 0.1 nA and 10 uV, far below a trim step (1 uA) and the TIA
-* signal of a step (3.5 mV). Thresholds moved by under 0.0005 u, and a run took 40 % less time.
-.option abstol=1e-10 vntol=1e-5
 .include $ROOT/benches/stimulus/threshold_ramp.inc
 
 * detection core, bias, trim and logic of the row
@@ -56,7 +53,7 @@ Xload_strobe strobe 0 0 vbench vbench strobe_load sky130_fd_sc_hd__inv_2
 Vramp_meter sum ramp_sink 0
 Bramp ramp_sink 0 I = v(ramp) * 20u
 
-.tran 0.25n {stop_time}
+.tran 0.25n {stop_time} 0 1n
 .control
 set wr_singlescale
 set wr_vecnames

@@ -22,14 +22,14 @@ module cal_fsm_cosim (
         .CAL_DONE     (out_vec[0])
     );
 
-    // Report progress to the simulation log every 50 clock cycles
+    // Report progress to the simulation log every 10 clock cycles
     logic [31:0] cycles;
 
     initial cycles = 32'd0;
 
     always @(posedge in_vec[4]) begin
         cycles <= cycles + 32'd1;
-        if (cycles % 32'd50 == 32'd49) $display("cal_fsm_cosim: %0d clock cycles", cycles + 32'd1);
+        if (cycles % 32'd10 == 32'd9) $display("cal_fsm_cosim: %0d clock cycles", cycles + 32'd1);
     end
 
 endmodule

@@ -65,7 +65,8 @@ def test_known_thresholds():
 def test_delay_cancels_and_shows_as_hysteresis():
     slow = figures(run(delay_ns=4.0))
     assert slow["error_one"] == pytest.approx([0.02], abs=1e-3)
-    assert slow["hysteresis"] == pytest.approx([0.01 + 2 * 0.005 * 4.0] * 2, abs=1e-3)
+    # the trimmed ramps run at 0.008 u/ns
+    assert slow["hysteresis"] == pytest.approx([0.01 + 2 * 0.008 * 4.0] * 2, abs=1e-3)
 
 
 def test_inverted_decision_fails():
@@ -76,7 +77,7 @@ def test_inverted_decision_fails():
 def test_threshold_outside_the_ramp_fails():
     with pytest.raises(MeasureError):
         threshold.figures(run(levels={("one", False): 0.8, ("strobe", False): 1.1,
-                                      ("one", True): 0.9, ("strobe", True): 1.47}))
+                                      ("one", True): 0.95, ("strobe", True): 1.47}))
 
 
 def test_cal_done_during_a_trimmed_ramp_fails():

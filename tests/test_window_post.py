@@ -39,7 +39,8 @@ def named(table, name):
 def test_window_and_latency():
     found, latency = figures(run())
     assert found == [pytest.approx(2.3)]
-    assert len(latency) == 2 * 24
+    # skews up to 2.3 ns: 0, 0.5, 1.0 and 1.3 to 2.3 ns in steps of 0.1 ns, in both orders
+    assert len(latency) == 2 * 14
     assert latency == pytest.approx([1.2] * len(latency), abs=1e-3)
 
 
@@ -51,7 +52,13 @@ def test_doubled_latency_is_seen():
 @pytest.mark.parametrize("order", [0, 1])
 def test_a_miss_in_either_order_ends_the_window(order):
     found, _latency = figures(run(fail=(1.0, order)))
-    assert found == [pytest.approx(0.9)]
+    assert found == [pytest.approx(0.5)]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_miss_on_the_fine_steps_ends_the_window(order):
+    found, _latency = figures(run(fail=(1.8, order)))
+    assert found == [pytest.approx(1.7)]
 
 
 def test_no_strobe_at_all_fails():
@@ -72,10 +79,10 @@ def test_overlap_at_the_window_edge():
 
 
 def test_overlap_follows_the_leading_pulse_in_either_order():
-    # pixel 11 leads the pair at 2.3 ns of skew and trails the other order
-    lead, trail = schedule.window_pairs()[46][2:]
-    assert (lead, trail) == (11, 5)
-    overlap = named(run(widths={11: 3.0}), "overlap_ns")
+    # pixel 1 leads the pair at 2.3 ns of skew and trails the other order
+    lead, trail = schedule.window_pairs()[26][2:]
+    assert (lead, trail) == (1, 7)
+    overlap = named(run(widths={1: 3.0}), "overlap_ns")
     assert overlap == pytest.approx([0.7, 0.2], abs=1e-3)
 
 

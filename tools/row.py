@@ -42,15 +42,16 @@ def main():
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
 
-    folder = os.path.join("build", "signoff", f"coincidence.sim.{BENCH}", "spec", BENCH, args.corner)
+    out = os.path.join("build", "signoff", f"row-{args.corner}")
+    folder = os.path.join(out, "spec", BENCH, args.corner)
     log_path = os.path.join("build", f"row-{args.corner}.log")
-    command = ["signoff", "sim", CONFIG, BENCH, "--corner", args.corner]
+    command = ["signoff", "sim", CONFIG, BENCH, "--corner", args.corner, "--samples", "0", "--out", out]
     print(f"row: {' '.join(command)}", flush=True)
     started = time.time()
     with open(log_path, "w") as log:
         process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)
 
-        # report the clock cycles simulated so far, which the logic prints every 50 cycles
+        # report the clock cycles simulated so far, which the logic prints every 10 cycles
         while process.poll() is None:
             time.sleep(POLL_S)
             cycles = clock_cycles_done(os.path.join(folder, "run.log"))

@@ -36,7 +36,12 @@ FUNCTION_QUIET_NS = 100.0
 SUPPLY_WINDOW_NS = 80.0
 
 # window bench
-WINDOW_SKEWS_NS = [round(0.1 * step, 1) for step in range(41)]
+# Skews of the window bench: 0.1 ns steps where the window edge lies at every corner and sample
+# (1.6 to 2.4 ns in the schematic runs, within the limits of 1.5 to 3.5 ns), coarse steps below and
+# above. The window figure is the last skew of an unbroken run of passes, so a coarse step can only
+# make it smaller.
+WINDOW_SKEWS_NS = ([0.0, 0.5, 1.0] + [round(0.1 * step, 1) for step in range(13, 29)]
+                   + [3.0, 3.5, 4.0])
 WINDOW_SLOT_BASE_NS = 8.0
 
 # threshold bench
@@ -95,12 +100,12 @@ def threshold_ramps():
     """(name, trimmed, start_ns, stop_ns, from_unit, to_unit): the slow segments of the ramp."""
     ramps = []
     plan = [
-        # untrimmed: wide and faster, in reset with codes 16
-        ("one", False, 350.0, 0.9, 0.02),
-        ("strobe", False, 580.0, 0.9, 0.02),
-        # trimmed: narrow at 0.005 u/ns, after CAL_DONE
-        ("one", True, 1360.0, 0.25, 0.005),
-        ("strobe", True, 1610.0, 0.25, 0.005),
+        # untrimmed: 1.5 u either side, wider than the trim range, and faster, in reset with codes 16
+        ("one", False, 350.0, 1.5, 0.04),
+        ("strobe", False, 580.0, 1.5, 0.04),
+        # trimmed: 0.4 u either side, beyond the limits of 0.2 u, at 0.008 u/ns, after CAL_DONE
+        ("one", True, 1360.0, 0.4, 0.008),
+        ("strobe", True, 1610.0, 0.4, 0.008),
     ]
     for name, trimmed, start, span, slope in plan:
         centre = THRESHOLD_NOMINAL[name]
