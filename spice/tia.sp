@@ -6,10 +6,11 @@ XMB1 PB VBT VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4
 * 10 uA copy of the VBT diode
 XMB2 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * follower reference at a low current density, so XMPF keeps its V_DS under a high OUT
-XMB3 PB2 VBT VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 20 uA copy of the VBT diode for the XMP2 reference
-XMB4 PB2 PB2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5.5 L=0.8 ad=1.595 as=1.595 pd=11.58 ps=11.58
-* one finger of XMP2, so the copy is eight times 20 uA
+XMB3 PB2 VBT VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* 80 uA copy of the VBT diode for the XMP2 reference, four times the area of a 20 uA copy:
+* XMP2 carries most of the current at IN, so its reference mismatch is input offset
+XMB4 PB2 PB2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=22 L=0.8 nf=4 ad=3.19 as=4.785 pd=23.16 ps=34.74
+* four fingers of XMP2, so XMP2 copies twice 80 uA; four fingers halve the mirror mismatch
 
 * input device
 XM1 ND G VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4.4 L=0.5 ad=1.276 as=1.276 pd=9.38 ps=9.38
