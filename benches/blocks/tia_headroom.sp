@@ -1,4 +1,4 @@
-TIA operating point headroom
+TIA and comparator operating point headroom
 .option num_threads=1
 .include $ROOT/spice/core.sp
 
@@ -118,5 +118,18 @@ let headroom_xmf_3u8_mv = (abs(@m.xcore_busy.xmain.xmf.msky130_fd_pr__pfet_01v8_
 echo headroom_xmf_3u8_mv = $&headroom_xmf_3u8_mv
 let headroom_xmpf_3u8_mv = (abs(@m.xcore_busy.xmain.xmpf.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore_busy.xmain.xmpf.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
 echo headroom_xmpf_3u8_mv = $&headroom_xmpf_3u8_mv
+* V_DS - V_DSAT of the ONE comparator's tail and input pair, idle and at 3.8 u
+let headroom_comp_xm0_idle_mv = (abs(@m.xcore_idle.xcomp_one.xm0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore_idle.xcomp_one.xm0.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
+echo headroom_comp_xm0_idle_mv = $&headroom_comp_xm0_idle_mv
+let headroom_comp_xm1_idle_mv = (abs(@m.xcore_idle.xcomp_one.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore_idle.xcomp_one.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
+echo headroom_comp_xm1_idle_mv = $&headroom_comp_xm1_idle_mv
+let headroom_comp_xm2_idle_mv = (abs(@m.xcore_idle.xcomp_one.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore_idle.xcomp_one.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
+echo headroom_comp_xm2_idle_mv = $&headroom_comp_xm2_idle_mv
+let headroom_comp_xm0_3u8_mv = (abs(@m.xcore_busy.xcomp_one.xm0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore_busy.xcomp_one.xm0.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
+echo headroom_comp_xm0_3u8_mv = $&headroom_comp_xm0_3u8_mv
+let headroom_comp_xm1_3u8_mv = (abs(@m.xcore_busy.xcomp_one.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore_busy.xcomp_one.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
+echo headroom_comp_xm1_3u8_mv = $&headroom_comp_xm1_3u8_mv
+let headroom_comp_xm2_3u8_mv = (abs(@m.xcore_busy.xcomp_one.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore_busy.xcomp_one.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
+echo headroom_comp_xm2_3u8_mv = $&headroom_comp_xm2_3u8_mv
 .endc
 .end
