@@ -1,5 +1,7 @@
 Main TIA input noise
 .option num_threads=1
+* ngspice runs no noise analysis with KLU, which the configurations select: take the sparse solver
+.option sparse
 .include $ROOT/spice/core.sp
 
 VDD vdd 0 {vdd}

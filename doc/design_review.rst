@@ -122,10 +122,12 @@ Findings of the review of the first build
      - No wire load sat inside ``tia`` or ``comparator``, so the window and latency of the
        schematic would shrink and grow on extraction.
      - serious
-     - Estimated wire loads (XCw) inside both blocks while they were schematics, then the drawn
-       core with its extracted wiring in their place.
-     - ``make schematic-margins`` (record in ``doc/records/schematic_margins.txt``); ``window``
-       and ``latency`` rows on the extracted core.
+     - Estimated wire loads (XCw) inside the TIA while it is a schematic, then the drawn core
+       with its extracted wiring in its place. The extracted core missed the row at slow
+       (window 1.0 ns, latency 3.09 ns; design notes), so the row still holds the schematic.
+     - ``window``, ``latency``, ``window_hot`` and ``latency_hot`` rows on the schematic
+       (``make schematic-margins`` runs the same without rows); on the extracted core once it
+       holds them (open).
    * - R10
      - Pixel pulse widths under mismatch were never simulated; the pixel-to-replica ratio had a
        sigma of 1.5 %.
@@ -150,16 +152,18 @@ Findings of the review of the first build
        triode.
      - moderate
      - XMPY replaced by a resistor, the follower and XMP2 biases at lower current density, XM2
-       with more V_DS, the comparator pair resized.
-     - ``tia_headroom`` and ``comparator`` benches with ``--schematic``; operating-point tables
-       in the design notes.
+       with more V_DS. The comparator pair is not resized yet: its conducting device enters
+       triode by up to 89 mV at sf_cold after a decision.
+     - ``make operating-points`` (``tia_headroom`` bench at eleven corners, record in
+       ``doc/records/operating_points.txt``); table in the design notes.
    * - R14
      - CI took 45 to 55 minutes on 8 cores and 304 CPU-minutes of benches.
      - serious
-     - Clock only while the logic works, shorter window slots, start-up ramps in separate runs,
-       looser absolute tolerances in the threshold bench, a 20 ps step cap for the core block
-       bench.
-     - the CI log: wall time and each bench's CPU time against its share.
+     - Clock only while the logic works, shorter window slots and fewer coarse skews, start-up
+       ramps in separate runs, looser absolute tolerances, the KLU solver, a 1 ns step cap in the
+       threshold bench, a 20 ps step cap for the core block bench.
+     - the CI log: wall time and each bench's CPU time against its share (still over the
+       200 CPU-minute aim; ``signoff/pending``).
    * - R15
      - The width lock compared the replica plus the logic-boundary delays with one period, so
        pulses came out 2.32 ns at slow.
@@ -183,8 +187,10 @@ Findings of the review of the first build
    * - R18
      - Trapezoidal steps capped at 0.25 ns read pixel pulses up to 0.055 ns off.
      - serious
-     - Gear steps capped at 0.1 ns in the function and window benches.
-     - the convergence run in the design notes.
+     - Gear steps capped at 0.05 ns in the function and window benches; truncation control
+       alone scattered identical pixels by 0.12 ns.
+     - ``make convergence`` (window bench at tt with 0.05 and 0.01 ns caps, record in
+       ``doc/records/convergence.txt``).
 
 Findings of the review of the plan for corners and the drawn core
 -----------------------------------------------------------------
@@ -221,9 +227,12 @@ Findings of the review of the plan for corners and the drawn core
      - serious
      - The stability bench instantiates its cores at the top level; the noise bench finds poly
        resistors by their ``.rbody`` name pattern.
-     - ``phase_margin_*`` and ``noise`` rows on the extracted core; ``tests/test_noise.py``.
+     - ``tests/test_noise.py``; the stability bench ran once on the extracted core at tt
+       (phase margin 80.4 deg for the main TIA). The noise bench has not run on it yet.
    * - R23
      - Once the core is drawn, benches that instantiate ``tia`` or ``comparator`` stop.
      - serious
-     - Those benches hold the core with its other parts idle.
-     - ``tia_recovery`` and the crossed rows on the extracted core.
+     - Those benches hold the core with its other parts idle (``tia``, ``comparator``,
+       ``stability``, ``core``, ``offset``, ``tia_headroom``).
+     - ``tia`` and ``comparator`` benches ran on the extracted core at tt and slow (design
+       notes); the rows run on the schematic core until the drawn core meets the row.

@@ -22,38 +22,46 @@ bias_gen -> VBN (unit sources), VBD (delay cells, trimmed by WIDTH), VBT (TIAs),
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), run by `signoff run
-signoff/coincidence.toml` in CI at the three corners of the specification: tt (1.8 V, 27 C),
-slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). The threshold
-rows run at slow with 16 mismatch samples at -20 C and 85 C. `signoff/pending` lists what is not
-met yet.
+Every figure below comes from `signoff run signoff/coincidence.toml` on 2026-12-20, from the
+schematic of every block: the core is drawn (`signoff/core.toml`, clean in DRC and LVS), but as
+extracted it still misses the row at slow, so the row runs on its schematic with estimated wire
+loads. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V,
+85 C, low R and C); the threshold rows run at slow with 16 mismatch samples at -20 C and at
+85 C. `signoff/pending` lists what is not met yet. Each cell gives the worst value of that
+corner; the run's own table is `build/signoff/coincidence/spec/table.md`.
 
-| row | limit | tt | slow | fast | bench |
-|---|---|---|---|---|---|
-| function (function_typical at tt) | 0 wrong events | 0 | 0 | 0 | function |
-| CAL_DONE after reset release | 64 cycles | 49 | 49 | 49 | function |
-| supply current, no photons | 3 mA | 1.39 mA | | | function |
-| pixel pulse width (own row) | 2.375 to 2.625 ns | 2.42 to 2.49 | 2.32 to 2.39 (unmet) | 2.39 to 2.47 | function |
-| coincidence window | 1.5 to 3.5 ns | 2.0 | 1.6 | 1.9 | window |
-| latency, second current edge to STROBE | 2.5 ns | 1.67 | 2.13 | 1.52 | window |
-| ONE threshold error after trim | +-0.2 u | | -0.030 to +0.036 | | threshold, 2 x 16 samples |
-| STROBE threshold error after trim | +-0.2 u | | -0.060 to +0.058 | | threshold, 2 x 16 samples |
-| ONE / STROBE error before trim (printed) | | | -0.66 to +0.51 / -0.33 to +0.79 | | threshold, 2 x 16 samples |
-| phase margin, main TIA (0.8 u, 3.8 u) | 55 deg | 62.4 | 83.3 | 61.8 | stability |
-| phase margin, ONE replica (codes 0, 31) | 55 deg | 71.0 | 80.8 | 73.2 | stability |
-| phase margin, STROBE replica (codes 0, 31) | 55 deg | 65.7 | 79.5 | 66.8 | stability |
-| phase margin, main TIA at 12.8 u (own row) | 55 deg | 102.9 | 126.7 | 69.4 | stability |
-| positive loop gain at 12.8 u (own row) | 1 | 0.018 | 0.002 | 0.33 | stability |
-| TIA recovery after 12 units (own row) | 10 ns | 6.0 | 6.6 | 5.5 | tia |
-| unit current after 100 ns and 100 us ramps | 5 uA | 21.1 | 19.5 | 23.1 | startup |
-| bias settling after the supply's final level (own row) | 1000 ns | 272 | 279 | 251 | startup |
-| input-referred noise (stretch) | 0.5 uA | 0.34 | 0.30 | 0.36 | noise |
-| logic bench failures | 0 | 0 | | | logic |
+| row | kind | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|---|
+| wrong decisions (function_typical at tt) | max | 0 events | 0 | 0 | 0 | function |
+| CAL_DONE after reset release | max | 64 cycles | 49 | 49 | 49 | function |
+| supply current, no photons | max | 3 mA | 2.01 mA | | | function |
+| pixel pulse width, function run (own row) | min and max | 2.375 to 2.625 ns | 2.49 to 2.50 | 2.53 to 2.54 | 2.50 | function |
+| pixel pulse width, window run (own row) | min and max | 2.375 to 2.625 ns | 2.49 to 2.50 | 2.51 to 2.56 | 2.49 to 2.51 | window |
+| coincidence window, as measured | min and max | 1.5 to 3.5 ns | 2.0 | 1.8 | 1.9 | window |
+| latency, second current edge to STROBE | max | 2.5 ns | 1.69 | 2.06 | 1.52 | window |
+| window / latency at slow and 85 C (own rows) | min and max / max | 1.5 to 3.5 / 2.5 ns | | 1.8 / 2.24 | | window |
+| window / latency / pulse width with mismatch, slow, 2 samples (own rows) | as above | | | 0.5 / 2.90 / 2.633 (unmet) | | window |
+| ONE threshold error after trim | min and max | +-0.2 u | | -0.026 to +0.070 | | threshold, 2 x 16 samples |
+| STROBE threshold error after trim | min and max | +-0.2 u | | -0.032 to +0.104 | | threshold, 2 x 16 samples |
+| ONE / STROBE error before trim | printed | | | -0.69 to +0.78 / -0.19 to +0.94 | | threshold, 2 x 16 samples |
+| phase margin, main TIA (0.8 u, 3.8 u) | min | 55 deg | 75.7 | 82.5 | 77.5 | stability |
+| phase margin, ONE replica (codes 0, 31) | min | 55 deg | 88.4 | 88.1 | 94.8 | stability |
+| phase margin, STROBE replica (codes 0, 31) | min | 55 deg | 79.8 | 82.8 | 83.5 | stability |
+| phase margin, main TIA at 12.8 u (own row) | min | 55 deg | 105.9 | 138.1 | 95.6 | stability |
+| positive loop gain at 12.8 u (own row) | max | 1 | 0.006 | 0.002 | 0.031 | stability |
+| TIA recovery after 12 units (own row) | max | 10 ns | 1.70 | 2.07 | 1.47 | tia |
+| unit current after 100 ns and 100 us ramps | min | 5 uA | 21.1 | 19.5 | 23.1 | startup |
+| bias settling after the supply's final level (own row) | max | 1000 ns | 258 | 279 | 247 | startup |
+| input-referred noise (stretch) | max | 0.5 uA | 0.31 | | | noise |
+| logic bench failures | max | 0 | 0 | | | logic |
 
-Each cell gives the worst value of that corner. The run's own table is
-`build/signoff/coincidence/spec/table.md`. The whole CI run took about 55 minutes on 8 cores,
-over the 30 minutes it aims at: the window bench alone takes about 35 minutes a corner, and the
-threshold bench 32 runs of 5 minutes.
+The noise row was not measured in that run: ngspice runs no noise analysis with the KLU solver,
+so the noise deck now selects the sparse solver, and the tt figure comes from `signoff sim
+signoff/coincidence.toml noise --corner tt` run afterwards. The crossed corners of
+`signoff/crossed.toml` (stability, tia and core benches at eight corners) all pass; the worst
+main-TIA phase margin there is 70.1 deg, at ff, 1.98 V, -20 C with high R and C. The run took
+49 minutes of wall time and about 336 CPU-minutes with the crossed and core configurations,
+over the 30 minutes and 200 CPU-minutes that CI aims at.
 
 ## Set-up
 
@@ -70,9 +78,31 @@ Run the tests:
 
     make test
 
-`bash .ci/run` does what CI does: it installs what it uses, builds the co-simulation library
-and the stimulus, runs `signoff run` on each configuration in `signoff/`, prints
-`signoff/pending` and each bench's wall time, and runs the tests.
+`bash .ci/run` does what CI does: it installs what it uses, builds the co-simulation library,
+the stimulus and the core layout, runs `signoff run` on each configuration in `signoff/`, prints
+`signoff/pending`, runs the tests, and prints each bench's CPU time and the CI wall time.
+
+## Instantiating the row
+
+- **Subcircuit**: `coincidence_row` in `spice/coincidence_row.sp`, ports in this order:
+  `TRIG0 ... TRIG11 CLK RST_N ONE STROBE CAL_DONE SUM VBN VDD VSS`. Include the block files of
+  `spice/` (every cell listed in `signoff/coincidence.toml`) and the kit's
+  `sky130_fd_sc_hd__inv_2`, `__buf_1`, `__buf_2` and `__dfxtp_1` netlists from `$PDK_ROOT`.
+- **Co-simulation library**: `make all` builds `build/cosim/cal_fsm_cosim.so` from `rtl/` with
+  Verilator. `spice/cal_logic.sp` loads it through ngspice's `d_cosim` as
+  `$ROOT/build/cosim/cal_fsm_cosim.so`; replace `$ROOT` by the project folder where signoff
+  does not. The row needs ngspice 45 with XSPICE. The benches integrate with gear and set
+  `.option xtrtol=7`, because the only A devices are logic bridges and `d_cosim`.
+- **Triggers**: a rising edge on TRIGn starts that pixel's 2.5 ns unit pulse. The benches drive
+  each line from the SPAD model of `benches/spad_model.sp`: two kit `inv_2` into 10 fF, edges
+  near 0.1 ns, high for 5 ns. Shorter triggers were not simulated.
+- **Outputs**: every bench loads ONE, STROBE and CAL_DONE with 20 fF and a kit `inv_2` each.
+- **Clock and reset**: 100 MHz, 50 ps edges through 50 Ohm. Release RST_N at least 1 us after
+  VDD has reached its final level; the benches hold it low from power-up and clock five cycles
+  after the supply ramp so that the co-simulated logic sees the reset. CAL_DONE
+  rises 49 cycles after the release; ONE and STROBE are valid from then on. The window and
+  threshold benches stop the clock ten cycles after CAL_DONE; the function bench keeps it
+  running.
 
 ## Ports
 
@@ -93,9 +123,11 @@ and the stimulus, runs `signoff run` on each configuration in `signoff/`, prints
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block |
+| `layout/` | KLayout Python script of the drawn core, its device and router modules, and the core's decision deck |
 | `rtl/` | calibration logic and its co-simulation wrapper |
 | `benches/` | ngspice benches, the SPAD front-end model, stimulus and measurement scripts |
 | `tb/` | self-checking Verilator bench of the logic |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review, design notes, logic description |
+| `signoff/` | sign-off configurations (row, crossed corners, drawn core), locked limits and the pending list |
+| `mk/` | make rules, and configurations of the longer make targets (pulse spread, offset spread, convergence) |
+| `doc/` | design review, design notes, logic description, the layout picture (`make layout-picture`) and the records of the make targets |
 | `tests/` | tests of the measurement scripts and the logic bench |
