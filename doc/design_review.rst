@@ -190,7 +190,8 @@ Findings of the review of the first build
      - Gear steps capped at 0.05 ns in the function and window benches; truncation control
        alone scattered identical pixels by 0.12 ns.
      - ``make convergence`` (window bench at tt with 0.05 and 0.01 ns caps, record in
-       ``doc/records/convergence.txt``).
+       ``doc/records/convergence.txt``): pulses moved by up to 0.011 ns and latencies by up to
+       0.022 ns, and the window from 2.0 to 1.9 ns, so the aim of 0.01 ns is not met yet.
 
 Findings of the review of the plan for corners and the drawn core
 -----------------------------------------------------------------

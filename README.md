@@ -55,6 +55,9 @@ corner; the run's own table is `build/signoff/coincidence/spec/table.md`.
 | input-referred noise (stretch) | max | 0.5 uA | 0.31 | | | noise |
 | logic bench failures | max | 0 | 0 | | | logic |
 
+The row benches step at most 0.05 ns; with 0.01 ns (`make convergence`, record in
+`doc/records/convergence.txt`) the window at tt reads 1.9 ns instead of 2.0 ns and pulses and
+latencies move by up to 0.011 and 0.022 ns, so that step is not yet converged to 0.01 ns.
 The noise row was not measured in that run: ngspice runs no noise analysis with the KLU solver,
 so the noise deck now selects the sparse solver, and the tt figure comes from `signoff sim
 signoff/coincidence.toml noise --corner tt` run afterwards. The crossed corners of
