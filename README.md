@@ -52,19 +52,19 @@ corner; the run's own table is `build/signoff/coincidence/spec/table.md`.
 | TIA recovery after 12 units (own row) | max | 10 ns | 1.70 | 2.07 | 1.47 | tia |
 | unit current after 100 ns and 100 us ramps | min | 5 uA | 21.1 | 19.5 | 23.1 | startup |
 | bias settling after the supply's final level (own row) | max | 1000 ns | 258 | 279 | 247 | startup |
-| input-referred noise (stretch) | max | 0.5 uA | 0.31 | | | noise |
+| input-referred noise (stretch) | max | 0.5 uA | 0.31 | 0.28 | 0.34 | noise (`.ci/run` on a clean clone) |
 | logic bench failures | max | 0 | 0 | | | logic |
 
 The row benches step at most 0.05 ns; with 0.01 ns (`make convergence`, record in
 `doc/records/convergence.txt`) the window at tt reads 1.9 ns instead of 2.0 ns and pulses and
 latencies move by up to 0.011 and 0.022 ns, so that step is not yet converged to 0.01 ns.
-The noise row was not measured in that run: ngspice runs no noise analysis with the KLU solver,
-so the noise deck now selects the sparse solver, and the tt figure comes from `signoff sim
-signoff/coincidence.toml noise --corner tt` run afterwards. The crossed corners of
+The noise row was not measured in that run: ngspice runs no noise analysis with the KLU
+solver, so the noise deck now selects the sparse solver; its figures come from `.ci/run` on a
+clean clone of the same design, later that day. The crossed corners of
 `signoff/crossed.toml` (stability, tia and core benches at eight corners) all pass; the worst
 main-TIA phase margin there is 70.1 deg, at ff, 1.98 V, -20 C with high R and C. The run took
-49 minutes of wall time and about 336 CPU-minutes with the crossed and core configurations,
-over the 30 minutes and 200 CPU-minutes that CI aims at.
+49 minutes of wall time. `.ci/run` on a clean clone took 52 minutes on 8 cores and 273
+CPU-minutes of benches, over the 30 minutes and 200 CPU-minutes that CI aims at.
 
 ## Set-up
 
