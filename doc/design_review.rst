@@ -228,12 +228,14 @@ Findings of the review of the plan for corners and the drawn core
      - serious
      - The stability bench instantiates its cores at the top level; the noise bench finds poly
        resistors by their ``.rbody`` name pattern.
-     - ``tests/test_noise.py``; the stability bench ran once on the extracted core at tt
-       (phase margin 80.4 deg for the main TIA). The noise bench has not run on it yet.
+     - ``tests/test_noise.py``; the stability bench ran once on the extracted core at tt in a
+       scratch run (phase margin 80.4 deg for the main TIA). The noise bench has not run on it
+       yet.
    * - R23
      - Once the core is drawn, benches that instantiate ``tia`` or ``comparator`` stop.
      - serious
      - Those benches hold the core with its other parts idle (``tia``, ``comparator``,
        ``stability``, ``core``, ``offset``, ``tia_headroom``).
-     - ``tia`` and ``comparator`` benches ran on the extracted core at tt and slow (design
-       notes); the rows run on the schematic core until the drawn core meets the row.
+     - ``tia`` and ``comparator`` benches ran on the extracted core at tt and slow in scratch
+       runs (design notes); the rows run on the schematic core until the drawn core meets the
+       row.

@@ -36,8 +36,8 @@ FUNCTION_QUIET_NS = 100.0
 SUPPLY_WINDOW_NS = 80.0
 
 # window bench
-# Skews of the window bench: 0.1 ns steps where the window edge lies at every corner and sample
-# (1.6 to 2.4 ns in the schematic runs, within the limits of 1.5 to 3.5 ns), coarse steps below and
+# Skews of the window bench: 0.1 ns steps where the window edge lies at the corners (1.8 to 2.0 ns
+# in the schematic row run, within the limits of 1.5 to 3.5 ns), coarse steps below and
 # above. The window figure is the last skew of an unbroken run of passes, so a coarse step can only
 # make it smaller.
 WINDOW_SKEWS_NS = ([0.0, 0.5, 1.0] + [round(0.1 * step, 1) for step in range(13, 29)]

@@ -61,7 +61,8 @@ latencies move by up to 0.011 and 0.022 ns, so that step is not yet converged to
 The noise row was not measured in that run: ngspice runs no noise analysis with the KLU
 solver, so the noise deck now selects the sparse solver; its figures come from `.ci/run` on a
 clean clone of the same design, later that day. The crossed corners of
-`signoff/crossed.toml` (stability, tia and core benches at eight corners) all pass; the worst
+`signoff/crossed.toml` (stability, tia and core benches at eight corners) all passed in that
+`.ci/run` and in a run of that configuration earlier the same day; the worst
 main-TIA phase margin there is 70.1 deg, at ff, 1.98 V, -20 C with high R and C. The run took
 49 minutes of wall time. `.ci/run` on a clean clone took 52 minutes on 8 cores and 273
 CPU-minutes of benches, over the 30 minutes and 200 CPU-minutes that CI aims at.
