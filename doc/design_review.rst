@@ -123,8 +123,11 @@ Findings of the review of the first build
        schematic would shrink and grow on extraction.
      - serious
      - Estimated wire loads (XCw) inside the TIA while it is a schematic, then the drawn core
-       with its extracted wiring in its place. The extracted core missed the row at slow
-       (window 1.0 ns, latency 3.09 ns; design notes), so the row still holds the schematic.
+       with its extracted wiring in its place. The schematic now has the drawn fingers; the
+       extracted core still missed the row at slow in three attempts (best: window 1.5 ns,
+       latency 2.66 ns; at slow and 85 C 1.4 and 2.87 ns; design notes), so the row still holds
+       the schematic. The comparator has no wire loads of its own yet: with the extracted ones it
+       misses the row as the extracted core does.
      - ``window``, ``latency``, ``window_hot`` and ``latency_hot`` rows on the schematic
        (``make schematic-margins`` runs the same without rows); on the extracted core once it
        holds them (open).
@@ -152,8 +155,9 @@ Findings of the review of the first build
        triode.
      - moderate
      - XMPY replaced by a resistor, the follower and XMP2 biases at lower current density, XM2
-       with more V_DS. The comparator pair is not resized yet: its conducting device enters
-       triode by up to 89 mV at sf_cold after a decision.
+       with more V_DS. The comparator pair is not resized for headroom: its conducting device
+       enters triode by up to 12 mV at sf_cold after a decision, and XM2 of the TIA by 37 mV at
+       3.8 u at slow_low_rc since the schematic took the drawn fingers.
      - ``make operating-points`` (``tia_headroom`` bench at eleven corners, record in
        ``doc/records/operating_points.txt``); table in the design notes.
    * - R14

@@ -45,20 +45,28 @@ def log(text):
 
 # Cells
 
+def finger_of(name, device):
+    """The finger width of a MOS: its width over the schematic's nf, as the models bin it."""
+    fingers = int(device.params.get("nf", 1))
+    finger = nm(device.params["w"]) // fingers
+    if finger * fingers != nm(device.params["w"]):
+        raise ValueError(f"{name}: a width of {device.params['w']} um does not split into {fingers} fingers on the grid")
+    if not FINGER_MIN <= finger <= FINGER_MAX:
+        raise ValueError(f"{name}: a finger of {finger} nm lies outside {FINGER_MIN} to {FINGER_MAX} nm")
+    return finger
+
+
 def mos_cell(name, device, width):
-    """A MOS of the given total width, split into fingers of at most FINGER_MAX."""
-    length = nm(device.params["l"])
-    fingers = max(1, math.ceil(width / FINGER_MAX))
-    finger = int(round(width / fingers / 5)) * 5
-    if finger < FINGER_MIN:
-        raise ValueError(f"{name}: a finger of {finger} nm has no model")
-    return devices.mos(name, device.model, finger, length, fingers, *device.nets)
+    """A MOS of the given share of its width, drawn in the schematic's fingers."""
+    finger = finger_of(name, device)
+    if width % finger:
+        raise ValueError(f"{name}: a share of {width} nm is not a whole number of {finger} nm fingers")
+    return devices.mos(name, device.model, finger, nm(device.params["l"]), width // finger, *device.nets)
 
 
-def dummy_mos(name, device, width):
+def dummy_mos(name, device):
     rail = "VDD" if device.model.startswith("pfet") else "VSS"
-    finger = min(int(round(width / max(1, math.ceil(width / FINGER_MAX)) / 5)) * 5, FINGER_MAX)
-    return devices.mos(name, device.model, max(finger, FINGER_MIN), nm(device.params["l"]), 1,
+    return devices.mos(name, device.model, finger_of(name, device), nm(device.params["l"]), 1,
                        rail, rail, rail, rail)
 
 
@@ -87,14 +95,14 @@ def is_capacitor(device):
 def centroid_group(name, units):
     """Cells of one matched device: halves ONE STROBE MAIN MAIN STROBE ONE between dummies.
 
-    units maps each TIA instance to its device. A device too narrow to halve is placed
-    whole, ONE MAIN STROBE, which keeps the main copy in the centre.
+    units maps each TIA instance to its device. A device of an odd number of fingers is
+    placed whole, ONE MAIN STROBE, which keeps the main copy in the centre.
     """
     sample = units[CENTROID[-1]]
     cells = []
     if is_mos(sample):
         width = nm(sample.params["w"])
-        halves = width // 2 >= FINGER_MIN
+        halves = int(sample.params.get("nf", 1)) % 2 == 0
         if halves:
             order = CENTROID + CENTROID[::-1]
             for position, instance in enumerate(order):
@@ -104,8 +112,7 @@ def centroid_group(name, units):
         else:
             for instance in (CENTROID[0], CENTROID[2], CENTROID[1]):
                 cells.append(mos_cell(f"{instance}.{name}", units[instance], width))
-        cells = [dummy_mos(f"{name}/dummy_left", sample, width // 2 if halves else width)] + cells + \
-                [dummy_mos(f"{name}/dummy_right", sample, width // 2 if halves else width)]
+        cells = [dummy_mos(f"{name}/dummy_left", sample)] + cells + [dummy_mos(f"{name}/dummy_right", sample)]
     elif is_resistor(sample):
         width = resistor_width(sample.model)
         length = nm(sample.params["l"])
@@ -135,11 +142,13 @@ def paired_group(block, units):
     """Cells of a matched pair A B B A between dummies, each device in halves."""
     first, second = units
     width = nm(first.params["w"])
-    cells = [dummy_mos(f"{block}.{first.local}/dummy_left", first, width // 2)]
+    if int(first.params.get("nf", 1)) % 2:
+        raise ValueError(f"{first.name}: a matched pair is drawn in halves, so it needs an even nf")
+    cells = [dummy_mos(f"{block}.{first.local}/dummy_left", first)]
     for device, half in ((first, "a"), (second, "a"), (second, "b"), (first, "b")):
         share = width // 2 if half == "a" else width - width // 2
         cells.append(mos_cell(f"{device.name}/{half}", device, share))
-    cells.append(dummy_mos(f"{block}.{first.local}/dummy_right", first, width // 2))
+    cells.append(dummy_mos(f"{block}.{first.local}/dummy_right", first))
     return cells
 
 
