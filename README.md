@@ -22,10 +22,10 @@ bias_gen -> VBN (unit sources), VBD (delay cells, trimmed by WIDTH), VBT (TIAs),
 
 ## Results
 
-Every figure below comes from `signoff run signoff/coincidence.toml` on 2026-12-20, from the
-schematic of every block: the core is drawn (`signoff/core.toml`, clean in DRC and LVS), but as
-extracted it still misses the row at slow, so the row runs on its schematic with estimated wire
-loads. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V,
+Every figure below comes from `signoff run signoff/coincidence.toml` in `.ci/run` on a clean
+clone of commit 2c87090 on 2026-12-20, from the schematic of every block: the core is drawn
+(`signoff/core.toml`, clean in DRC and LVS, with the schematic's fingers), but as extracted it
+still misses the row at slow, so the row runs on its schematic with estimated wire loads. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V,
 85 C, low R and C); the threshold rows run at slow with 16 mismatch samples at -20 C and at
 85 C. `signoff/pending` lists what is not met yet. Each cell gives the worst value of that
 corner; the run's own table is `build/signoff/coincidence/spec/table.md`.
@@ -34,37 +34,34 @@ corner; the run's own table is `build/signoff/coincidence/spec/table.md`.
 |---|---|---|---|---|---|---|
 | wrong decisions (function_typical at tt) | max | 0 events | 0 | 0 | 0 | function |
 | CAL_DONE after reset release | max | 64 cycles | 49 | 49 | 49 | function |
-| supply current, no photons | max | 3 mA | 2.01 mA | | | function |
+| supply current, no photons | max | 3 mA | 2.63 mA | | | function |
 | pixel pulse width, function run (own row) | min and max | 2.375 to 2.625 ns | 2.49 to 2.50 | 2.53 to 2.54 | 2.50 | function |
-| pixel pulse width, window run (own row) | min and max | 2.375 to 2.625 ns | 2.49 to 2.50 | 2.51 to 2.56 | 2.49 to 2.51 | window |
-| coincidence window, as measured | min and max | 1.5 to 3.5 ns | 2.0 | 1.8 | 1.9 | window |
-| latency, second current edge to STROBE | max | 2.5 ns | 1.69 | 2.06 | 1.52 | window |
-| window / latency at slow and 85 C (own rows) | min and max / max | 1.5 to 3.5 / 2.5 ns | | 1.8 / 2.24 | | window |
-| window / latency / pulse width with mismatch, slow, 2 samples (own rows) | as above | | | 0.5 / 2.90 / 2.633 (unmet) | | window |
-| ONE threshold error after trim | min and max | +-0.2 u | | -0.026 to +0.070 | | threshold, 2 x 16 samples |
-| STROBE threshold error after trim | min and max | +-0.2 u | | -0.032 to +0.104 | | threshold, 2 x 16 samples |
-| ONE / STROBE error before trim | printed | | | -0.69 to +0.78 / -0.19 to +0.94 | | threshold, 2 x 16 samples |
-| phase margin, main TIA (0.8 u, 3.8 u) | min | 55 deg | 75.7 | 82.5 | 77.5 | stability |
-| phase margin, ONE replica (codes 0, 31) | min | 55 deg | 88.4 | 88.1 | 94.8 | stability |
-| phase margin, STROBE replica (codes 0, 31) | min | 55 deg | 79.8 | 82.8 | 83.5 | stability |
-| phase margin, main TIA at 12.8 u (own row) | min | 55 deg | 105.9 | 138.1 | 95.6 | stability |
-| positive loop gain at 12.8 u (own row) | max | 1 | 0.006 | 0.002 | 0.031 | stability |
-| TIA recovery after 12 units (own row) | max | 10 ns | 1.70 | 2.07 | 1.47 | tia |
+| pixel pulse width, window run (own row) | min and max | 2.375 to 2.625 ns | 2.48 to 2.50 | 2.51 to 2.56 | 2.49 to 2.51 | window |
+| coincidence window, as measured | min and max | 1.5 to 3.5 ns | 2.1 | 1.9 | 2.0 | window |
+| latency, second current edge to STROBE | max | 2.5 ns | 1.54 | 1.94 | 1.37 | window |
+| window / latency at slow and 85 C (own rows) | min and max / max | 1.5 to 3.5 / 2.5 ns | | 1.9 / 2.10 | | window |
+| window / latency / pulse width with mismatch, slow, 2 samples (own rows) | as above | | | 0.5 / 2.96 / 2.635 (unmet) | | window |
+| ONE threshold error after trim | min and max | +-0.2 u | | -0.001 to +0.072 | | threshold, 2 x 16 samples |
+| STROBE threshold error after trim | min and max | +-0.2 u | | +0.018 to +0.147 | | threshold, 2 x 16 samples |
+| ONE / STROBE error before trim | printed | | | -0.73 to +0.82 / -0.19 to +1.05 | | threshold, 2 x 16 samples |
+| phase margin, main TIA (0.8 u, 3.8 u) | min | 55 deg | 70.9 | 84.1 | 70.2 | stability |
+| phase margin, ONE replica (codes 0, 31) | min | 55 deg | 77.3 | 81.1 | 80.6 | stability |
+| phase margin, STROBE replica (codes 0, 31) | min | 55 deg | 73.2 | 81.1 | 74.6 | stability |
+| phase margin, main TIA at 12.8 u (own row) | min | 55 deg | 110.1 | 165.1 | 101.8 | stability |
+| positive loop gain at 12.8 u (own row) | max | 1 | 0.004 | 0.001 | 0.013 | stability |
+| TIA recovery after 12 units (own row) | max | 10 ns | 1.87 | 2.43 | 1.57 | tia |
 | unit current after 100 ns and 100 us ramps | min | 5 uA | 21.1 | 19.5 | 23.1 | startup |
-| bias settling after the supply's final level (own row) | max | 1000 ns | 258 | 279 | 247 | startup |
-| input-referred noise (stretch) | max | 0.5 uA | 0.31 | 0.28 | 0.34 | noise (`.ci/run` on a clean clone) |
+| bias settling after the supply's final level (own row) | max | 1000 ns | 262 | 277 | 248 | startup |
+| input-referred noise (stretch) | max | 0.5 uA | 0.37 | 0.34 | 0.40 | noise |
 | logic bench failures | max | 0 | 0 | | | logic |
 
-The row benches step at most 0.05 ns; with 0.01 ns (`make convergence`, record in
+The row benches step at most 0.05 ns; with 0.01 ns (`make convergence` on the design before its
+fingers were made those of the layout, record in
 `doc/records/convergence.txt`) the window at tt reads 1.9 ns instead of 2.0 ns and pulses and
 latencies move by up to 0.011 and 0.022 ns, so that step is not yet converged to 0.01 ns.
-The noise row was not measured in that run: ngspice runs no noise analysis with the KLU
-solver, so the noise deck now selects the sparse solver; its figures come from `.ci/run` on a
-clean clone of the same design, later that day. The crossed corners of
-`signoff/crossed.toml` (stability, tia and core benches at eight corners) all passed in that
-`.ci/run` and in a run of that configuration earlier the same day; the worst
-main-TIA phase margin there is 70.1 deg, at ff, 1.98 V, -20 C with high R and C. The run took
-49 minutes of wall time. `.ci/run` on a clean clone took 52 minutes on 8 cores and 273
+The crossed corners of `signoff/crossed.toml` (stability, tia and core benches at eight
+corners) all passed in the same `.ci/run`; the worst main-TIA phase margin there is 64.1 deg, at
+ff, 1.98 V, -20 C with high R and C. That `.ci/run` took 60 minutes on 8 cores and 332
 CPU-minutes of benches, over the 30 minutes and 200 CPU-minutes that CI aims at.
 
 ## Set-up
