@@ -2,13 +2,12 @@
 .subckt trim_dac OUT D0 D1 D2 D3 D4 VBN VDD VSS thr=0.5
 
 * threshold sink
-XTS1 OUT VDD TA VSS sky130_fd_pr__nfet_01v8 W={thr} L=0.15 ad={thr*0.29} as={thr*0.29} pd={2*(thr+0.29)} ps={2*(thr+0.29)}
-* always-on copy of the pixel switch, scaled with the finger
-XTF1 TA VBN VSS VSS sky130_fd_pr__nfet_01v8 W={2*thr} L=1 ad={2*thr*0.29} as={2*thr*0.29} pd={2*(2*thr+0.29)} ps={2*(2*thr+0.29)}
-* half-unit finger scaled by thr, L=1 as in the pixel
-XTS2 OUT VDD TB VSS sky130_fd_pr__nfet_01v8 W={thr} L=0.15 ad={thr*0.29} as={thr*0.29} pd={2*(thr+0.29)} ps={2*(thr+0.29)}
-XTF2 TB VBN VSS VSS sky130_fd_pr__nfet_01v8 W={2*thr} L=1 ad={2*thr*0.29} as={2*thr*0.29} pd={2*(2*thr+0.29)} ps={2*(2*thr+0.29)}
-* second finger of the pair, a separate instance
+XTS OUT VDD TA VSS sky130_fd_pr__nfet_01v8 W={2*thr} L=0.15 nf={2*thr} ad={thr*0.29} as={thr*0.29+0.145} pd={2*thr+2*thr*0.29} ps={2*thr+2*thr*0.29+1.29}
+* always-on copy of the pixel switch: one 1 um finger for each half unit, as in the pixel
+XTF TA VBN VSS VSS sky130_fd_pr__nfet_01v8 W={4*thr} L=1 nf={2*thr} ad={thr*0.58} as={thr*0.58+0.29} pd={4*thr+2*thr*0.29} ps={4*thr+2*thr*0.29+2.29}
+* one 2 um finger, L=1, for each half unit, the finger of the unit source: narrower or wider
+* fingers carry a different current per micron (a 1 um finger 0.406 and a 3 um finger 1.60 of
+* a 2 um finger at slow), which put the ONE and STROBE thresholds 0.1 u off at code 16
 
 * code inverters
 XIP0 DB0 D0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
