@@ -23,7 +23,7 @@ bias_gen -> VBN (unit sources), VBD (delay cells, trimmed by WIDTH), VBT (TIAs),
 ## Results
 
 Every figure below comes from `signoff run signoff/coincidence.toml` in `.ci/run` on a clean
-clone of commit 2c87090 on 2026-12-20, from the schematic of every block: the core is drawn
+clone of commit b1cc898 on 2026-12-20, from the schematic of every block: the core is drawn
 (`signoff/core.toml`, clean in DRC and LVS, with the schematic's fingers), but as extracted it
 still misses the row at slow, so the row runs on its schematic with estimated wire loads. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V,
 85 C, low R and C); the threshold rows run at slow with 16 mismatch samples at -20 C and at
@@ -35,23 +35,23 @@ corner; the run's own table is `build/signoff/coincidence/spec/table.md`.
 | wrong decisions (function_typical at tt) | max | 0 events | 0 | 0 | 0 | function |
 | CAL_DONE after reset release | max | 64 cycles | 49 | 49 | 49 | function |
 | supply current, no photons | max | 3 mA | 2.63 mA | | | function |
-| pixel pulse width, function run (own row) | min and max | 2.375 to 2.625 ns | 2.49 to 2.50 | 2.53 to 2.54 | 2.50 | function |
-| pixel pulse width, window run (own row) | min and max | 2.375 to 2.625 ns | 2.48 to 2.50 | 2.51 to 2.56 | 2.49 to 2.51 | window |
-| coincidence window, as measured | min and max | 1.5 to 3.5 ns | 2.1 | 1.9 | 2.0 | window |
-| latency, second current edge to STROBE | max | 2.5 ns | 1.54 | 1.94 | 1.37 | window |
-| window / latency at slow and 85 C (own rows) | min and max / max | 1.5 to 3.5 / 2.5 ns | | 1.9 / 2.10 | | window |
-| window / latency / pulse width with mismatch, slow, 2 samples (own rows) | as above | | | 0.5 / 2.96 / 2.635 (unmet) | | window |
-| ONE threshold error after trim | min and max | +-0.2 u | | -0.001 to +0.072 | | threshold, 2 x 16 samples |
-| STROBE threshold error after trim | min and max | +-0.2 u | | +0.018 to +0.147 | | threshold, 2 x 16 samples |
-| ONE / STROBE error before trim | printed | | | -0.73 to +0.82 / -0.19 to +1.05 | | threshold, 2 x 16 samples |
+| pixel pulse width, function run (own row) | min and max | 2.375 to 2.625 ns | 2.49 to 2.50 | 2.53 to 2.54 | 2.49 to 2.50 | function |
+| pixel pulse width, window run (own row) | min and max | 2.375 to 2.625 ns | 2.49 to 2.50 | 2.52 to 2.56 | 2.49 to 2.51 | window |
+| coincidence window, as measured | min and max | 1.5 to 3.5 ns | 2.1 | 1.9 | 2.1 | window |
+| latency, second current edge to STROBE | max | 2.5 ns | 1.55 | 1.98 | 1.36 | window |
+| window / latency at slow and 85 C (own rows) | min and max / max | 1.5 to 3.5 / 2.5 ns | | 1.9 / 2.08 | | window |
+| window / latency / pulse width with mismatch, slow, 2 samples (own rows) | as above | | | 1.9 / 1.93 / 2.43 to 2.59 | | window |
+| ONE threshold error after trim | min and max | +-0.2 u | | -0.024 to +0.077 | | threshold, 2 x 16 samples |
+| STROBE threshold error after trim | min and max | +-0.2 u | | +0.000 to +0.150 | | threshold, 2 x 16 samples |
+| ONE / STROBE error before trim | printed | | | -0.75 to +0.61 / -0.68 to +0.80 | | threshold, 2 x 16 samples |
 | phase margin, main TIA (0.8 u, 3.8 u) | min | 55 deg | 70.9 | 84.1 | 70.2 | stability |
-| phase margin, ONE replica (codes 0, 31) | min | 55 deg | 77.3 | 81.1 | 80.6 | stability |
-| phase margin, STROBE replica (codes 0, 31) | min | 55 deg | 73.2 | 81.1 | 74.6 | stability |
+| phase margin, ONE replica (codes 0, 31) | min | 55 deg | 77.0 | 81.1 | 80.6 | stability |
+| phase margin, STROBE replica (codes 0, 31) | min | 55 deg | 73.3 | 81.3 | 74.7 | stability |
 | phase margin, main TIA at 12.8 u (own row) | min | 55 deg | 110.1 | 165.1 | 101.8 | stability |
 | positive loop gain at 12.8 u (own row) | max | 1 | 0.004 | 0.001 | 0.013 | stability |
 | TIA recovery after 12 units (own row) | max | 10 ns | 1.87 | 2.43 | 1.57 | tia |
 | unit current after 100 ns and 100 us ramps | min | 5 uA | 21.1 | 19.5 | 23.1 | startup |
-| bias settling after the supply's final level (own row) | max | 1000 ns | 262 | 277 | 248 | startup |
+| bias settling after the supply's final level (own row) | max | 1000 ns | 262 | 278 | 248 | startup |
 | input-referred noise (stretch) | max | 0.5 uA | 0.37 | 0.34 | 0.40 | noise |
 | logic bench failures | max | 0 | 0 | | | logic |
 
@@ -60,8 +60,8 @@ fingers were made those of the layout, record in
 `doc/records/convergence.txt`) the window at tt reads 1.9 ns instead of 2.0 ns and pulses and
 latencies move by up to 0.011 and 0.022 ns, so that step is not yet converged to 0.01 ns.
 The crossed corners of `signoff/crossed.toml` (stability, tia and core benches at eight
-corners) all passed in the same `.ci/run`; the worst main-TIA phase margin there is 64.1 deg, at
-ff, 1.98 V, -20 C with high R and C. That `.ci/run` took 60 minutes on 8 cores and 332
+corners) all passed in the same `.ci/run`; the worst main-TIA phase margin there is 64.2 deg, at
+ff, 1.98 V, -20 C with high R and C. That `.ci/run` took 57 minutes on 8 cores and 304
 CPU-minutes of benches, over the 30 minutes and 200 CPU-minutes that CI aims at.
 
 ## Set-up
