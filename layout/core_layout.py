@@ -45,9 +45,14 @@ def log(text):
 
 # Cells
 
+def finger_count(device):
+    """The schematic's nf of a MOS, 1 where it gives none."""
+    return int(device.params.get("nf", 1))
+
+
 def finger_of(name, device):
     """The finger width of a MOS: its width over the schematic's nf, as the models bin it."""
-    fingers = int(device.params.get("nf", 1))
+    fingers = finger_count(device)
     finger = nm(device.params["w"]) // fingers
     if finger * fingers != nm(device.params["w"]):
         raise ValueError(f"{name}: a width of {device.params['w']} um does not split into {fingers} fingers on the grid")
@@ -102,7 +107,7 @@ def centroid_group(name, units):
     cells = []
     if is_mos(sample):
         width = nm(sample.params["w"])
-        halves = int(sample.params.get("nf", 1)) % 2 == 0
+        halves = finger_count(sample) % 2 == 0
         if halves:
             order = CENTROID + CENTROID[::-1]
             for position, instance in enumerate(order):
@@ -142,7 +147,7 @@ def paired_group(block, units):
     """Cells of a matched pair A B B A between dummies, each device in halves."""
     first, second = units
     width = nm(first.params["w"])
-    if int(first.params.get("nf", 1)) % 2:
+    if finger_count(first) % 2:
         raise ValueError(f"{first.name}: a matched pair is drawn in halves, so it needs an even nf")
     cells = [dummy_mos(f"{block}.{first.local}/dummy_left", first)]
     for device, half in ((first, "a"), (second, "a"), (second, "b"), (first, "b")):
