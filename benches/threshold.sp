@@ -53,7 +53,7 @@ Xload_strobe strobe 0 0 vbench vbench strobe_load sky130_fd_sc_hd__inv_2
 Vramp_meter sum ramp_sink 0
 Bramp ramp_sink 0 I = v(ramp) * 20u
 
-.tran 0.25n {stop_time} 0 1n
+.tran 0.25n {stop_time} 0 2n
 .control
 set wr_singlescale
 set wr_vecnames

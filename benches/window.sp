@@ -3,8 +3,9 @@ Coincidence window and latency after calibration
 
 .include $ROOT/benches/row_fixture.sp
 .include $ROOT/benches/stimulus/window_triggers.inc
+.include $ROOT/benches/step_pacer.sp
 
-.tran 0.05n {stop_time}
+.tran 0.05n {stop_time} 0 1n
 .control
 set wr_singlescale
 set wr_vecnames

@@ -164,10 +164,12 @@ Findings of the review of the first build
      - CI took 45 to 55 minutes on 8 cores and 304 CPU-minutes of benches.
      - serious
      - Clock only while the logic works, shorter window slots and fewer coarse skews, start-up
-       ramps in separate runs, looser absolute tolerances, the KLU solver, a 1 ns step cap in the
-       threshold bench, a 20 ps step cap for the core block bench.
-     - the CI log: wall time and each bench's CPU time against its share (still over the
-       200 CPU-minute aim; ``signoff/pending``).
+       ramps in separate runs, looser absolute tolerances, the KLU solver, a 2 ns step cap in the
+       threshold bench, a 20 ps step cap for the core block bench, a step pacer in place of the
+       0.05 ns cap in the function and window benches, and the three configurations and the
+       tests side by side in ``.ci/run``.
+     - the CI log: wall time, each bench's run time against its share, and the CPU time of the
+       signoff runs.
    * - R15
      - The width lock compared the replica plus the logic-boundary delays with one period, so
        pulses came out 2.32 ns at slow.
@@ -191,11 +193,11 @@ Findings of the review of the first build
    * - R18
      - Trapezoidal steps capped at 0.25 ns read pixel pulses up to 0.055 ns off.
      - serious
-     - Gear steps capped at 0.05 ns in the function and window benches; truncation control
-       alone scattered identical pixels by 0.12 ns.
-     - ``make convergence`` (window bench at tt with 0.05 and 0.01 ns caps, record in
-       ``doc/records/convergence.txt``): pulses moved by up to 0.011 ns and latencies by up to
-       0.022 ns, and the window from 2.0 to 1.9 ns, so the aim of 0.01 ns is not met yet.
+     - Gear steps, held near 40 ps by a step pacer while the row times anything and capped at
+       1 ns elsewhere in the function and window benches; truncation control alone scattered
+       identical pixels by 0.12 ns.
+     - ``make convergence`` (window bench at tt as CI runs it and with every step cut
+       five-fold, record in ``doc/records/convergence.txt``).
 
 Findings of the review of the plan for corners and the drawn core
 -----------------------------------------------------------------

@@ -52,3 +52,7 @@ def test_garbled_report_fails(tmp_path):
     top = make_report(tmp_path)
     (top / "report.json").write_text("{ not json")
     assert bench_times.main([str(top / "report.json")]) == 1
+
+
+def test_shares_sum_to_the_total():
+    assert sum(bench_times.BUDGET_MIN.values()) == pytest.approx(bench_times.TOTAL_BUDGET_MIN)

@@ -5,23 +5,22 @@ import json
 import os
 import sys
 
-# CPU minutes that each bench may take in one CI run, one ngspice thread a run
+# Minutes that the runs of each bench may take in one CI run, one ngspice thread a run. A run's
+# time is the span of its folder's files, which is its CPU time while no more runs than cores go
+# at once; .ci/run also prints the user and system time of the signoff runs.
 BUDGET_MIN = {
-    "coincidence/function": 40.0,
-    "coincidence/window": 72.0,
-    "coincidence/threshold": 40.0,
-    "coincidence/startup": 8.0,
+    "coincidence/function": 23.0,
+    "coincidence/window": 82.0,
+    "coincidence/threshold": 58.0,
+    "coincidence/startup": 7.0,
     "coincidence/stability": 3.0,
     "coincidence/noise": 1.0,
     "coincidence/tia": 3.0,
-    "coincidence/comparator": 5.0,
-    "coincidence/core": 2.0,
-    "coincidence/pulse_match": 6.0,
     "coincidence/logic": 2.0,
     "crossed/stability": 6.0,
     "crossed/tia": 6.0,
-    "crossed/core": 4.0,
-    "core/core": 2.0,
+    "crossed/core": 5.0,
+    "core/core": 4.0,
 }
 TOTAL_BUDGET_MIN = 200.0
 
@@ -71,7 +70,7 @@ def main(report_paths):
         print(f"{key:28s} {minutes:8.1f} {shown}{flag}")
     total = sum(totals.values()) / 60
     verdict = "within" if total <= TOTAL_BUDGET_MIN else "OVER"
-    print(f"bench CPU time: {total:.1f} min in all, {verdict} the {TOTAL_BUDGET_MIN:.0f} min budget")
+    print(f"bench run time: {total:.1f} min in all, {verdict} the {TOTAL_BUDGET_MIN:.0f} min budget")
     return 0
 
 

@@ -12,9 +12,28 @@ PIXELS = 12
 NS = 1e-9
 
 # supply, reset and calibration
-SUPPLY_RAMP_NS = 100.0
+# The benches ramp the supply in 100 ns. make function-slow-ramp runs the function bench after a
+# 100 us ramp: ROW_SUPPLY_RAMP_NS then moves its reset release and its events by the longer ramp.
+# The window and threshold schedules hold the 100 ns ramp only.
+FAST_RAMP_NS = 100.0
+
+
+def supply_ramp_ns():
+    text = os.environ.get("ROW_SUPPLY_RAMP_NS", "")
+    if not text:
+        return FAST_RAMP_NS
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"ROW_SUPPLY_RAMP_NS={text!r} is not a time in ns") from None
+    if not value > 0:
+        raise ValueError(f"ROW_SUPPLY_RAMP_NS={text!r} is not a positive time in ns")
+    return value
+
+
+SUPPLY_RAMP_NS = supply_ramp_ns()
 RESET_AFTER_VALID_NS = 1000.0
-EVENTS_START_NS = 1620.0
+EVENTS_START_NS = SUPPLY_RAMP_NS + 1520.0
 WINDOW_START_NS = 960.0
 
 # clock and reset release of each bench
@@ -178,7 +197,7 @@ def clock_plan(bench, stop_ns):
 
 def header_params(bench, stop_ns):
     first, cycles = clock_plan(bench, stop_ns)
-    return (f".param stop_time={stop_ns:.1f}n release={RELEASE_NS[bench]:.1f}n\n"
+    return (f".param stop_time={stop_ns:.1f}n release={RELEASE_NS[bench]:.1f}n supply_ramp={SUPPLY_RAMP_NS:.1f}n\n"
             f".param reset_clock_start={SUPPLY_RAMP_NS + CLOCK_FIRST_NS:.1f}n reset_cycles={RESET_CYCLES}\n"
             f".param clock_start={first:.1f}n clock_cycles={cycles}\n")
 
@@ -198,6 +217,9 @@ def write(folder):
         "function_triggers.inc": ("function", function_times, function_stop_ns()),
         "window_triggers.inc": ("window", window_times, window_stop_ns()),
     }
+    if SUPPLY_RAMP_NS != FAST_RAMP_NS:
+        # only the function bench runs after a slow ramp
+        del files["window_triggers.inc"]
     for file_name, (bench, times, stop) in files.items():
         with open(os.path.join(folder, file_name), "w") as handle:
             handle.write(header)
@@ -205,6 +227,8 @@ def write(folder):
             for pixel in range(PIXELS):
                 handle.write(pwl_line(f"Vhit{pixel}", f"hit{pixel} 0", trigger_points(times[pixel]), "{vdd}"))
         print(f"wrote {file_name}", flush=True)
+    if SUPPLY_RAMP_NS != FAST_RAMP_NS:
+        return
 
     with open(os.path.join(folder, "threshold_ramp.inc"), "w") as handle:
         handle.write(header)

@@ -64,6 +64,19 @@ corners) all passed in the same `.ci/run`; the worst main-TIA phase margin there
 ff, 1.98 V, -20 C with high R and C. That `.ci/run` took 57 minutes on 8 cores and 304
 CPU-minutes of benches, over the 30 minutes and 200 CPU-minutes that CI aims at.
 
+## Longer runs
+
+These make targets are too long for CI. Each writes its record to `doc/records/`, failures too.
+
+| target | what it runs | record |
+|---|---|---|
+| `make schematic-margins` | window bench at tt, slow, fast and slow at 85 C, every cell as its schematic | `schematic_margins.txt` |
+| `make convergence` | window bench at tt as CI runs it and with every time step cut five-fold | `convergence.txt` |
+| `make function-slow-ramp` | function bench after a 100 us supply ramp at tt, slow and fast | `function_slow_ramp.txt` |
+| `make offset-spread` | untrimmed thresholds of the core at slow, 20 mismatch samples | `offset_spread.txt` |
+| `make pulse-spread` | pixel pulses against the width replica at slow, 3 mismatch samples | `pulse_spread.txt` |
+| `make operating-points` | V_DS - V_DSAT of the TIA and comparator at 11 corners | `operating_points.txt` |
+
 ## Set-up
 
 You need the machine's tools: ngspice 45 with d_cosim, Verilator 5, Icarus Verilog, Python 3
