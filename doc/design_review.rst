@@ -197,7 +197,9 @@ Findings of the review of the first build
        1 ns elsewhere in the function and window benches; truncation control alone scattered
        identical pixels by 0.12 ns.
      - ``make convergence`` (window bench at tt as CI runs it and with every step cut
-       five-fold, record in ``doc/records/convergence.txt``).
+       five-fold, record in ``doc/records/convergence.txt``): latencies moved by at most
+       0.006 ns, but the width lock took the next code, so pulses moved by 0.04 to 0.06 ns and
+       the window from 2.1 to 2.0 ns; the aim of 0.01 ns is not shown yet.
 
 Findings of the review of the plan for corners and the drawn core
 -----------------------------------------------------------------

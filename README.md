@@ -55,10 +55,11 @@ corner; the run's own table is `build/signoff/coincidence/spec/table.md`.
 | input-referred noise (stretch) | max | 0.5 uA | 0.37 | 0.34 | 0.40 | noise |
 | logic bench failures | max | 0 | 0 | | | logic |
 
-The row benches step at most 0.05 ns; with 0.01 ns (`make convergence` on the design before its
-fingers were made those of the layout, record in
-`doc/records/convergence.txt`) the window at tt reads 1.9 ns instead of 2.0 ns and pulses and
-latencies move by up to 0.011 and 0.022 ns, so that step is not yet converged to 0.01 ns.
+The function and window benches hold their time step near 40 ps while the row times anything
+and cap it at 1 ns elsewhere (`benches/step_pacer.sp`). With every step cut five-fold (`make
+convergence`, record in `doc/records/convergence.txt`) the width lock at tt takes the next code,
+so the window there reads 2.0 ns instead of 2.1 ns and the pulses 2.49 to 2.50 ns instead of
+2.53 to 2.56 ns; latencies move by at most 0.006 ns.
 The crossed corners of `signoff/crossed.toml` (stability, tia and core benches at eight
 corners) all passed in the same `.ci/run`; the worst main-TIA phase margin there is 64.2 deg, at
 ff, 1.98 V, -20 C with high R and C. That `.ci/run` took 57 minutes on 8 cores and 304
@@ -141,7 +142,7 @@ the stimulus and the core layout, runs `signoff run` on each configuration in `s
 | `rtl/` | calibration logic and its co-simulation wrapper |
 | `benches/` | ngspice benches, the SPAD front-end model, stimulus and measurement scripts |
 | `tb/` | self-checking Verilator bench of the logic |
-| `signoff/` | sign-off configurations (row, crossed corners, drawn core), locked limits and the pending list |
+| `signoff/` | sign-off configurations (row, crossed corners, drawn core), the row's own rows, locked limits and the pending list |
 | `mk/` | make rules, and configurations of the longer make targets (pulse spread, offset spread, convergence) |
 | `doc/` | design review, design notes, logic description, the layout picture (`make layout-picture`) and the records of the make targets |
 | `tests/` | tests of the measurement scripts and the logic bench |
