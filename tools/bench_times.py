@@ -10,8 +10,9 @@ import sys
 # at once; .ci/run also prints the user and system time of the signoff runs.
 BUDGET_MIN = {
     "coincidence/function": 23.0,
-    "coincidence/window": 82.0,
-    "coincidence/threshold": 58.0,
+    "coincidence/window": 42.0,
+    "coincidence/window_slow": 42.0,
+    "coincidence/threshold": 56.0,
     "coincidence/startup": 7.0,
     "coincidence/stability": 3.0,
     "coincidence/noise": 1.0,
