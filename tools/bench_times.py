@@ -11,7 +11,7 @@ import sys
 BUDGET_MIN = {
     "coincidence/function": 23.0,
     "coincidence/window": 42.0,
-    "coincidence/window_slow": 42.0,
+    "window_slow/window": 42.0,
     "coincidence/threshold": 56.0,
     "coincidence/startup": 7.0,
     "coincidence/stability": 3.0,

@@ -39,8 +39,8 @@ corner; the run's own table is `build/signoff/coincidence/spec/table.md`.
 | pixel pulse width, window run (own row) | min and max | 2.375 to 2.625 ns | 2.53 to 2.56 | 2.47 to 2.51 | 2.48 to 2.51 | window |
 | coincidence window, as measured | min and max | 1.5 to 3.5 ns | 2.1 | 1.9 | 2.1 | window |
 | latency, second current edge to STROBE | max | 2.5 ns | 1.54 | 1.97 | 1.36 | window |
-| window / latency at slow and 85 C (own rows) | min and max / max | 1.5 to 3.5 / 2.5 ns | | 1.9 / 2.08 | | window_slow (window deck) |
-| window / latency / pulse width with mismatch, slow, 2 samples (own rows) | as above | | | 1.8 / 1.92 / 2.43 to 2.57 | | window_slow (window deck) |
+| window / latency at slow and 85 C (own rows) | min and max / max | 1.5 to 3.5 / 2.5 ns | | 1.9 / 2.08 | | window (`signoff/window_slow.toml`) |
+| window / latency / pulse width with mismatch, slow, 2 samples (own rows) | as above | | | 1.8 / 1.92 / 2.43 to 2.57 | | window (`signoff/window_slow.toml`) |
 | ONE threshold error after trim | min and max | +-0.2 u | | -0.023 to +0.077 | | threshold, 2 x 16 samples |
 | STROBE threshold error after trim | min and max | +-0.2 u | | +0.002 to +0.149 | | threshold, 2 x 16 samples |
 | ONE / STROBE error before trim | printed | | | -0.75 to +0.61 / -0.69 to +0.81 | | threshold, 2 x 16 samples |
@@ -142,7 +142,7 @@ the stimulus and the core layout, runs `signoff run` on each configuration in `s
 | `rtl/` | calibration logic and its co-simulation wrapper |
 | `benches/` | ngspice benches, the SPAD front-end model, stimulus and measurement scripts |
 | `tb/` | self-checking Verilator bench of the logic |
-| `signoff/` | sign-off configurations (row, crossed corners, drawn core), locked limits and the pending list |
+| `signoff/` | sign-off configurations (row, window at slow and 85 C and with mismatch, crossed corners, drawn core), locked limits and the pending list |
 | `mk/` | make rules, and configurations of the longer make targets (pulse spread, offset spread, convergence) |
 | `doc/` | design review, design notes, logic description, the layout picture (`make layout-picture`) and the records of the make targets |
 | `tests/` | tests of the measurement scripts and the logic bench |
