@@ -22,8 +22,9 @@ bias_gen -> VBN (unit sources), VBD (delay cells, trimmed by WIDTH), VBT (TIAs),
 
 ## Results
 
-Every figure below comes from `signoff run signoff/coincidence.toml` in `.ci/run` on a clean
-clone of commit b1cc898 on 2026-12-20, from the schematic of every block: the core is drawn
+Every figure below comes from `signoff run signoff/coincidence.toml` (and
+`signoff/window_slow.toml` for the window at slow and 85 C and with mismatch) in `.ci/run` on a
+clean clone of commit 74b1868 on 2026-12-21, from the schematic of every block: the core is drawn
 (`signoff/core.toml`, clean in DRC and LVS, with the schematic's fingers), but as extracted it
 still misses the row at slow, so the row runs on its schematic with estimated wire loads. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V,
 85 C, low R and C); the threshold rows run at slow with 16 mismatch samples at -20 C and at
@@ -60,10 +61,11 @@ and cap it at 1 ns elsewhere (`benches/step_pacer.sp`). With every step cut five
 convergence`, record in `doc/records/convergence.txt`) the width lock at tt takes the next code,
 so the window there reads 2.0 ns instead of 2.1 ns and the pulses 2.49 to 2.50 ns instead of
 2.53 to 2.56 ns; latencies move by at most 0.006 ns.
+
 The crossed corners of `signoff/crossed.toml` (stability, tia and core benches at eight
 corners) all passed in the same `.ci/run`; the worst main-TIA phase margin there is 64.2 deg, at
-ff, 1.98 V, -20 C with high R and C. That `.ci/run` took 57 minutes on 8 cores and 304
-CPU-minutes of benches, over the 30 minutes and 200 CPU-minutes that CI aims at.
+ff, 1.98 V, -20 C with high R and C. That `.ci/run` took 26 minutes on 8 cores and 183
+CPU-minutes of benches, within the 30 minutes and 200 CPU-minutes that CI aims at.
 
 ## Longer runs
 
@@ -94,8 +96,10 @@ Run the tests:
     make test
 
 `bash .ci/run` does what CI does: it installs what it uses, builds the co-simulation library,
-the stimulus and the core layout, runs `signoff run` on each configuration in `signoff/`, prints
-`signoff/pending`, runs the tests, and prints each bench's CPU time and the CI wall time.
+the stimulus and the core layout, runs `signoff run` on each configuration in `signoff/` (the row
+configuration on most cores, the others one after the other beside it), prints
+`signoff/pending`, runs the tests beside the signoff runs, and prints each bench's run time, the
+CPU time of the signoff runs and the CI wall time.
 
 ## Instantiating the row
 
@@ -145,4 +149,5 @@ the stimulus and the core layout, runs `signoff run` on each configuration in `s
 | `signoff/` | sign-off configurations (row, window at slow and 85 C and with mismatch, crossed corners, drawn core), locked limits and the pending list |
 | `mk/` | make rules, and configurations of the longer make targets (pulse spread, offset spread, convergence) |
 | `doc/` | design review, design notes, logic description, the layout picture (`make layout-picture`) and the records of the make targets |
+| `tools/` | scripts of `make row` and its plot, the CI time table, the pulse-spread table and the deck copies of the longer runs |
 | `tests/` | tests of the measurement scripts and the logic bench |
