@@ -24,7 +24,7 @@ bias_gen -> VBN (unit sources), VBD (delay cells, trimmed by WIDTH), VBT (TIAs),
 
 Every figure below comes from `signoff run signoff/coincidence.toml` (and
 `signoff/window_slow.toml` for the window at slow and 85 C and with mismatch) in `.ci/run` on a
-clean clone of commit 74b1868 on 2026-12-21, from the schematic of every block: the core is drawn
+clean clone of commit a8a6d01 on 2026-12-21, from the schematic of every block: the core is drawn
 (`signoff/core.toml`, clean in DRC and LVS, with the schematic's fingers), but as extracted it
 still misses the row at slow, so the row runs on its schematic with estimated wire loads. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V,
 85 C, low R and C); the threshold rows run at slow with 16 mismatch samples at -20 C and at
@@ -64,8 +64,9 @@ so the window there reads 2.0 ns instead of 2.1 ns and the pulses 2.49 to 2.50 n
 
 The crossed corners of `signoff/crossed.toml` (stability, tia and core benches at eight
 corners) all passed in the same `.ci/run`; the worst main-TIA phase margin there is 64.2 deg, at
-ff, 1.98 V, -20 C with high R and C. That `.ci/run` took 26 minutes on 8 cores and 183
-CPU-minutes of benches, within the 30 minutes and 200 CPU-minutes that CI aims at.
+ff, 1.98 V, -20 C with high R and C. That `.ci/run` took 31 minutes on 8 cores and 214
+CPU-minutes of benches, just over the 30 minutes and 200 CPU-minutes that CI aims at; a run of
+the same benches on the commit before took 26 minutes and 183 CPU-minutes.
 
 ## Longer runs
 
