@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and read only the
 specification and the plan. Each finding below was shown by a worked case. The table gives the
 fix taken and the test or run that covers it. The status column says what that test shows in the
-current design; figures are from the schematic.
+current design. Figures up to R23 are from the schematic, and from R24 on they say whether they
+come from the schematic or the extracted core.
 
 Findings of the first review
 ----------------------------
@@ -247,3 +248,119 @@ Findings of the review of the plan for corners and the drawn core
      - ``tia`` and ``comparator`` benches ran on the extracted core at tt and slow in scratch
        runs (design notes); the rows run on the schematic core until the drawn core meets the
        row.
+
+Findings of the review of the drawn core and of the plan for its redrawing
+--------------------------------------------------------------------------
+
+Figures of the failing cases are those of the review. Where a fix is not built yet, the row says
+so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R24
+     - Every configuration simulated ``tia`` and ``comparator`` as schematics, so CI printed the
+       window and latency rows met although the specification holds them on the extracted core.
+     - serious
+     - ``core`` is a listed cell with its layout in every configuration that holds it, and
+       ``tia`` and ``comparator`` left the cell lists. The estimated wire loads left ``tia``.
+       The rows that the extracted core misses stand in ``signoff/pending``.
+     - ``window`` and ``latency`` rows at every corner, and every other bench that holds the
+       core, in CI.
+   * - R25
+     - The placer and router take the main G to 28 to 30 fF and the comparator inputs to 10 to
+       12 fF, and the core covers 9,470 um2 against 4,000 um2.
+     - serious
+     - Not built yet: a layout drawn by hand within a wire budget for each timing net.
+     - ``core_area`` in ``signoff/core.toml`` (pending); ``window`` and ``latency``.
+   * - R26
+     - The comparator takes 0.69 ns at 0.5 u and the output monostable 0.51 ns at slow on the
+       schematic, which leaves no room for wiring.
+     - serious
+     - Not built yet: a first stage of low input capacitance and a pulse that starts on the set
+       edge.
+     - ``comparator`` bench (1.01 ns at slow, extracted, in ``signoff/pending``); ``latency``.
+   * - R27
+     - The untrimmed thresholds spread as wide as the trim range (standard deviation 0.33 to
+       0.36 u over 20 samples).
+     - serious
+     - Not built yet: less bias current through IN and more area in its references.
+     - ``make offset-spread`` (now on the extracted core); ``threshold`` rows.
+   * - R28
+     - XM2 keeps 26 mV of V_DS - V_DSAT at slow at 3.8 u and enters triode at two crossings,
+       and the comparator's input device at one.
+     - moderate
+     - Not built yet: more V_DS for XM2 and the comparator pair.
+     - ``make operating-points``.
+   * - R29
+     - CI took 33 minutes and 224 bench-minutes against 30 and 200, before the extracted core,
+       the model and the flow.
+     - serious
+     - The extracted core's parallel fingers are merged into multiplied devices before
+       simulation, which halves the run time of every bench that holds the core at equal
+       figures (design notes, CI time).
+     - the bench table of the CI log.
+   * - R30
+     - The latency's worst case is the aligned pair (2.70 ns at slow extracted), not the window
+       edge, and the latency budget counted the small step.
+     - serious
+     - The window bench already holds aligned pairs. The budget of the second current edge to
+       DEC is not built yet.
+     - ``latency`` rows.
+   * - R31
+     - The width lock takes code 2 of 0 to 31 at fs, 1.62 V, 85 C with low R and C, and no
+       configuration runs the lock at a crossing.
+     - moderate
+     - Not built yet: a WIDTH range centred on the delay spread over the crossings and a short
+       bench of the lock there.
+     - none yet.
+   * - R32
+     - An untrimmed spread of 0.2 u cannot be reached by area alone without loading G, and the
+       STROBE threshold's mean sits about +0.3 u off centre.
+     - serious
+     - Not built yet: a standard deviation of 0.25 u with area in XMB3 and XMB4, degeneration
+       within 150 mV and centred means.
+     - ``make offset-spread``.
+   * - R33
+     - The comparator budget of 0.45 ns cannot hold at the TIA's real time constant.
+     - serious
+     - Not built yet: one budget from the second current edge of an aligned pair to DEC,
+       1.65 ns at slow and 85 C extracted, with the tt supply within 2.85 mA.
+     - ``latency`` rows.
+   * - R34
+     - The suggested cuts reach about 210 bench-minutes, not 170, and two runs of the same
+       benches read 183 and 214 minutes.
+     - serious
+     - Re-baselined on the extracted core; the finger merge cuts what every run of the core
+       repeats. The bound is 185 bench-minutes before the model and the flow.
+     - the bench table of the CI log.
+   * - R35
+     - A cut cannot be shown harmless by the window figure, which moves in 0.1 ns steps.
+     - moderate
+     - The merge is compared on continuous figures: delays, time constants, margins and
+       thresholds at slow agree to the printed digit with and without it.
+     - the comparison in the design notes.
+   * - R36
+     - ``tia_headroom`` reads devices by instance name, which extraction renumbers.
+     - serious
+     - It stays a schematic bench, run by ``make operating-points`` with ``--schematic``; no
+       row uses it.
+     - ``make operating-points``.
+   * - R37
+     - The latency parts of the budget table add to 1.2 ns, not 1.4 ns, and main G at 10 fF
+       leaves no room.
+     - moderate
+     - Not built yet: latency budgeted as in R33 and main G at 14 fF.
+     - the net table of the design notes (not written yet).
+   * - R38
+     - The trimmed thresholds sit high (means near +0.03 u and +0.07 u), beyond the residue of
+       the search.
+     - moderate
+     - Not built yet: the systematic part is to be found and removed.
+     - ``threshold`` rows.

@@ -407,7 +407,7 @@ def main():
     # Read and flatten the core
     netlist = Netlist([root / path for path in SOURCES])
     ports, flat = netlist.flatten(TOP)
-    log(f"layout: {len(flat)} devices in {TOP}, wire loads left out")
+    log(f"layout: {len(flat)} devices in {TOP}")
     (out / f"{TOP}.spice").write_text(schematic_text([root / path for path in SOURCES]))
 
     # Sort the devices into matched groups, comparators and the rest

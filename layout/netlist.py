@@ -40,11 +40,6 @@ def logical_lines(path):
     return lines
 
 
-def is_wire_load(name):
-    """Estimated wire loads of the schematic, which the layout replaces."""
-    return name.lower().startswith("xcw")
-
-
 class Netlist:
     def __init__(self, paths):
         self.subcircuits = {}
@@ -65,7 +60,7 @@ class Netlist:
                 current[2].append(words)
 
     def flatten(self, top):
-        """The ports of top and its devices, wire loads left out."""
+        """The ports of top and its devices."""
         name, ports, _ = self.subcircuits[top.lower()]
         devices = []
         self._expand(name, {port: port for port in ports}, "", "", devices)
@@ -75,8 +70,6 @@ class Netlist:
         _, ports, lines = self.subcircuits[subcircuit]
         for words in lines:
             label = words[0]
-            if is_wire_load(label):
-                continue
             positional = [word for word in words[1:] if "=" not in word]
             params = {}
             for word in words[1:]:
@@ -100,17 +93,5 @@ class Netlist:
 
 
 def schematic_text(paths):
-    """The given files joined, every wire-load line and its continuations dropped."""
-    kept, skipping = [], False
-    for path in paths:
-        for line in Path(path).read_text().splitlines():
-            stripped = line.lstrip()
-            if stripped.startswith("+"):
-                if not skipping:
-                    kept.append(line)
-                continue
-            skipping = is_wire_load(stripped)
-            if not skipping:
-                kept.append(line)
-        kept.append("")
-    return "\n".join(kept)
+    """The given files joined."""
+    return "\n".join(Path(path).read_text() for path in paths) + "\n"

@@ -56,21 +56,4 @@ XMPF OUT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=0.5 nf=8 ad=4.35 as=5.437
 * 50 uA, five times XMB2 from six times its width (a lower V_DS than the diode's, wider
 * fingers), saturated under OUT at every corner
 
-* wire loads
-XCw_g G VSS sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
-* gate wire of XM1, XM3 and the follower
-XCw_nd ND VSS sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
-* drain of XM1 to the test resistor
-XCw_y Y VSS sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
-* gate wire of XM2
-XCw_d D VSS sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
-* drain of XM3 and XM4
-XCw_s3 S3 VSS sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
-* source of XM3
-XCw_pb PB VSS sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
-* follower bias rail
-XCw_pb2 PB2 VSS sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
-* XMP2 bias rail
-XCw_out OUT VSS sky130_fd_pr__cap_mim_m3_1 W=2.7 L=2.7
-* output wire to two comparators
 .ends tia

@@ -9,21 +9,22 @@ import sys
 # time is the span of its folder's files, which is its CPU time while no more runs than cores go
 # at once; .ci/run also prints the user and system time of the signoff runs.
 BUDGET_MIN = {
-    "coincidence/function": 23.0,
-    "coincidence/window": 45.0,
-    "coincidence/threshold": 54.0,
+    "coincidence/function": 20.0,
+    "coincidence/window": 40.0,
+    "coincidence/threshold": 56.0,
     "coincidence/startup": 5.0,
-    "coincidence/stability": 3.0,
+    "coincidence/stability": 2.0,
     "coincidence/noise": 1.0,
     "coincidence/tia": 2.0,
     "coincidence/logic": 1.0,
-    "window_slow/window": 45.0,
-    "crossed/stability": 6.0,
-    "crossed/tia": 6.0,
-    "crossed/core": 5.0,
+    "window_slow/window": 42.0,
+    "crossed/stability": 4.0,
+    "crossed/tia": 4.0,
+    "crossed/core": 4.0,
     "core/core": 4.0,
 }
-TOTAL_BUDGET_MIN = 200.0
+# 185 minutes before the model and the flow, which take the rest of 200
+TOTAL_BUDGET_MIN = 185.0
 
 
 def run_folders(spec):

@@ -39,9 +39,10 @@ WINDOW_START_NS = 960.0
 # clock and reset release of each bench
 CLOCK_PERIOD_NS = 10.0
 CLOCK_FIRST_NS = 5.0
-RESET_CYCLES = 5
+RESET_CYCLES = 2
 CAL_CYCLES = 49
-CLOCK_AFTER_DONE_CYCLES = 10
+CLOCK_LEAD_NS = 10.0
+CLOCK_AFTER_DONE_CYCLES = 2
 RELEASE_NS = {"function": SUPPLY_RAMP_NS + RESET_AFTER_VALID_NS, "window": 450.0, "threshold": 850.0}
 
 # trigger shape at the SPAD model input
@@ -183,11 +184,11 @@ def clock_plan(bench, stop_ns):
     """(first edge, cycles) of the clock that runs from a few cycles before the reset release.
 
     A few cycles right after the supply ramp apply the asynchronous reset to the logic, and the
-    clock starts again shortly before the release. The function bench keeps it running to its
-    end, as in normal operation. The window and threshold benches stop it some cycles after
+    clock starts again one cycle before the release. The function bench keeps it running to its
+    end, as in normal operation. The window and threshold benches stop it two cycles after
     CAL_DONE to save run time, because the logic then only holds its outputs."""
     release = RELEASE_NS[bench]
-    first = CLOCK_FIRST_NS + CLOCK_PERIOD_NS * ((release - 50.0 - CLOCK_FIRST_NS) // CLOCK_PERIOD_NS)
+    first = CLOCK_FIRST_NS + CLOCK_PERIOD_NS * ((release - CLOCK_LEAD_NS - CLOCK_FIRST_NS) // CLOCK_PERIOD_NS)
     if bench == "function":
         cycles = int((stop_ns - first) // CLOCK_PERIOD_NS) + 1
     else:

@@ -118,10 +118,10 @@ CPU time of the signoff runs and the CI wall time.
   near 0.1 ns, high for 5 ns. Shorter triggers were not simulated.
 - **Outputs**: every bench loads ONE, STROBE and CAL_DONE with 20 fF and a kit `inv_2` each.
 - **Clock and reset**: 100 MHz, 50 ps edges through 50 Ohm. Release RST_N at least 1 us after
-  VDD has reached its final level; the benches hold it low from power-up and clock five cycles
+  VDD has reached its final level; the benches hold it low from power-up and clock two cycles
   after the supply ramp so that the co-simulated logic sees the reset. CAL_DONE
   rises 49 cycles after the release; ONE and STROBE are valid from then on. The window and
-  threshold benches stop the clock ten cycles after CAL_DONE; the function bench keeps it
+  threshold benches stop the clock two cycles after CAL_DONE; the function bench keeps it
   running.
 
 ## Ports
