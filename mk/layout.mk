@@ -6,18 +6,21 @@ LAYOUT_SPICE := spice/tia.sp spice/comparator.sp spice/core.sp
 LAYOUT_GDS := $(BUILD)/layout/core.gds
 LAYOUT_EXTRACTED := $(BUILD)/layout/core_extracted.spice
 
-.PHONY: layout layout-picture
-all: layout
+.PHONY: layout extracted layout-picture
+all: layout extracted
 
-layout: $(LAYOUT_GDS) $(LAYOUT_EXTRACTED)
+layout: $(LAYOUT_GDS)
+
+extracted: $(LAYOUT_EXTRACTED)
 
 # The script writes the LVS schematic beside the GDS
 $(LAYOUT_GDS): $(LAYOUT_SCRIPTS) $(LAYOUT_SPICE)
 	@echo "layout: drawing the core"
 	@$(LAYOUT_PYTHON) layout/core_layout.py --root $(ROOT) --out build/layout
 
-# Extract the core with signoff's own extraction, then merge its parallel fingers, which the
-# row benches would otherwise evaluate one by one at about twice the run time
+# Extract the core with signoff's extraction, which stops on an LVS mismatch, then merge its
+# parallel fingers, which the row benches would otherwise evaluate one by one at about twice the
+# run time
 $(LAYOUT_EXTRACTED): $(LAYOUT_GDS) tools/merge_fingers.py signoff/core.toml
 	@echo "layout: extracting the core"
 	@signoff extract signoff/core.toml core > $(BUILD)/layout/extract.log 2>&1 || { cat $(BUILD)/layout/extract.log; exit 1; }
