@@ -22,51 +22,56 @@ bias_gen -> VBN (unit sources), VBD (delay cells, trimmed by WIDTH), VBT (TIAs),
 
 ## Results
 
-Every figure below comes from `signoff run signoff/coincidence.toml` (and
-`signoff/window_slow.toml` for the window at slow and 85 C and with mismatch) in `.ci/run` on a
-clean clone of commit a8a6d01 on 2026-12-21, from the schematic of every block: the core is drawn
-(`signoff/core.toml`, clean in DRC and LVS, with the schematic's fingers), but as extracted it
-still misses the row at slow, so the row runs on its schematic with estimated wire loads. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V,
-85 C, low R and C); the threshold rows run at slow with 16 mismatch samples at -20 C and at
-85 C. `signoff/pending` lists what is not met yet. Each cell gives the worst value of that
-corner; the run's own table is `build/signoff/coincidence/spec/table.md`.
+Every figure below comes from `.ci/run` on a clean clone of commit @COMMIT@ on 2026-12-21:
+`signoff run signoff/coincidence.toml`, and `signoff/window_slow.toml` for the window at slow and
+85 C and with mismatch. Every transistor row holds the drawn core (three TIAs with their
+followers and the two comparators) as extracted by signoff from its layout, with its parallel
+fingers merged (`make extracted`); the other blocks are their schematics with junction areas.
+signoff prints such a row as "met on the schematic", because some cells of the bench have no
+layout. The logic bench runs the calibration logic around a model of the analog. Corners: tt
+(1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C);
+the threshold rows run at slow with 16 mismatch samples at -20 C and at 85 C. Each cell gives
+the worst value of that corner, and a range where both ends matter. `signoff/pending` lists what
+is not met yet: the window and latency miss at slow on the extracted core. The run's own table
+is `build/signoff/coincidence/spec/table.md`.
 
-| row | kind | limit | tt | slow | fast | bench |
-|---|---|---|---|---|---|---|
-| wrong decisions (function_typical at tt) | max | 0 events | 0 | 0 | 0 | function |
-| CAL_DONE after reset release | max | 64 cycles | 49 | 49 | 49 | function |
-| supply current, no photons | max | 3 mA | 2.63 mA | | | function |
-| pixel pulse width, function run (own row) | min and max | 2.375 to 2.625 ns | 2.48 to 2.50 | 2.47 to 2.51 | 2.48 to 2.50 | function |
-| pixel pulse width, window run (own row) | min and max | 2.375 to 2.625 ns | 2.53 to 2.56 | 2.47 to 2.51 | 2.48 to 2.51 | window |
-| coincidence window, as measured | min and max | 1.5 to 3.5 ns | 2.1 | 1.9 | 2.1 | window |
-| latency, second current edge to STROBE | max | 2.5 ns | 1.54 | 1.97 | 1.36 | window |
-| window / latency at slow and 85 C (own rows) | min and max / max | 1.5 to 3.5 / 2.5 ns | | 1.9 / 2.08 | | window (`signoff/window_slow.toml`) |
-| window / latency / pulse width with mismatch, slow, 2 samples (own rows) | as above | | | 1.8 / 1.92 / 2.43 to 2.57 | | window (`signoff/window_slow.toml`) |
-| ONE threshold error after trim | min and max | +-0.2 u | | -0.023 to +0.077 | | threshold, 2 x 16 samples |
-| STROBE threshold error after trim | min and max | +-0.2 u | | +0.002 to +0.149 | | threshold, 2 x 16 samples |
-| ONE / STROBE error before trim | printed | | | -0.75 to +0.61 / -0.69 to +0.81 | | threshold, 2 x 16 samples |
-| phase margin, main TIA (0.8 u, 3.8 u) | min | 55 deg | 70.9 | 84.1 | 70.2 | stability |
-| phase margin, ONE replica (codes 0, 31) | min | 55 deg | 77.0 | 81.1 | 80.6 | stability |
-| phase margin, STROBE replica (codes 0, 31) | min | 55 deg | 73.3 | 81.3 | 74.7 | stability |
-| phase margin, main TIA at 12.8 u (own row) | min | 55 deg | 110.1 | 165.1 | 101.8 | stability |
-| positive loop gain at 12.8 u (own row) | max | 1 | 0.004 | 0.001 | 0.013 | stability |
-| TIA recovery after 12 units (own row) | max | 10 ns | 1.87 | 2.43 | 1.57 | tia |
-| unit current after 100 ns and 100 us ramps | min | 5 uA | 21.1 | 19.5 | 23.1 | startup |
-| bias settling after the supply's final level (own row) | max | 1000 ns | 262 | 278 | 248 | startup |
-| input-referred noise (stretch) | max | 0.5 uA | 0.37 | 0.34 | 0.40 | noise |
-| logic bench failures | max | 0 | 0 | | | logic |
+| row | kind | limit | tt | slow | fast | from | bench |
+|---|---|---|---|---|---|---|---|
+| wrong decisions (function_typical at tt) | max | 0 events | 0 | 0 | 0 | extracted core | function |
+| CAL_DONE after reset release | max | 64 cycles | 49 | 49 | 49 | extracted core | function |
+| supply current, no photons | max | 3 mA | @SUPPLY@ mA | | | extracted core | function |
+| pixel pulse width, function run (own row) | min and max | 2.375 to 2.625 ns | @PW_TT@ | @PW_SLOW@ | @PW_FAST@ | extracted core | function |
+| pixel pulse width, window run (own row) | min and max | 2.375 to 2.625 ns | @PWW_TT@ | @PWW_SLOW@ | @PWW_FAST@ | extracted core | window |
+| coincidence window, as measured | min and max | 1.5 to 3.5 ns | @W_TT@ | @W_SLOW@ (missed) | @W_FAST@ | extracted core | window |
+| latency, second current edge to STROBE | max | 2.5 ns | @L_TT@ | @L_SLOW@ (missed) | @L_FAST@ | extracted core | window |
+| window / latency at slow and 85 C (own rows) | min and max / max | 1.5 to 3.5 / 2.5 ns | | @W_HOT@ / @L_HOT@ (latency missed) | | extracted core | window (`signoff/window_slow.toml`) |
+| window / latency / pulse width with mismatch, slow, 2 samples (own rows) | as above | | | @W_MM@ / @L_MM@ / @PW_MM@ (window and latency missed) | | extracted core | window (`signoff/window_slow.toml`) |
+| ONE threshold error after trim | min and max | +-0.2 u | | @T1@ | | extracted core | threshold, 2 x 16 samples |
+| STROBE threshold error after trim | min and max | +-0.2 u | | @T2@ | | extracted core | threshold, 2 x 16 samples |
+| ONE / STROBE error before trim | printed | | | @T1U@ / @T2U@ | | extracted core | threshold, 2 x 16 samples |
+| phase margin, main TIA (0.8 u, 3.8 u) | min | 55 deg | @PM_TT@ | @PM_SLOW@ | @PM_FAST@ | extracted core | stability |
+| phase margin, ONE replica (codes 0, 31) | min | 55 deg | @PO_TT@ | @PO_SLOW@ | @PO_FAST@ | extracted core | stability |
+| phase margin, STROBE replica (codes 0, 31) | min | 55 deg | @PS_TT@ | @PS_SLOW@ | @PS_FAST@ | extracted core | stability |
+| phase margin, main TIA at 12.8 u (own row) | min | 55 deg | @PF_TT@ | @PF_SLOW@ | @PF_FAST@ | extracted core | stability |
+| positive loop gain at 12.8 u (own row) | max | 1 | @PL_TT@ | @PL_SLOW@ | @PL_FAST@ | extracted core | stability |
+| TIA recovery after 12 units (own row) | max | 10 ns | @R_TT@ | @R_SLOW@ | @R_FAST@ | extracted core | tia |
+| unit current after 100 ns and 100 us ramps | min | 5 uA | @U_TT@ | @U_SLOW@ | @U_FAST@ | extracted core | startup |
+| bias settling after the supply's final level (own row) | max | 1000 ns | @S_TT@ | @S_SLOW@ | @S_FAST@ | extracted core | startup |
+| input-referred noise (stretch) | max | 0.5 uA | @N_TT@ | @N_SLOW@ | @N_FAST@ | extracted core | noise |
+| logic bench failures | max | 0 | 0 | | | logic model | logic |
 
 The function and window benches hold their time step near 40 ps while the row times anything
 and cap it at 1 ns elsewhere (`benches/step_pacer.sp`). With every step cut five-fold (`make
-convergence`, record in `doc/records/convergence.txt`) the width lock at tt takes the next code,
-so the window there reads 2.0 ns instead of 2.1 ns and the pulses 2.49 to 2.50 ns instead of
-2.53 to 2.56 ns; latencies move by at most 0.006 ns.
+convergence`, record in `doc/records/convergence.txt`, run on the schematic before the core was
+extracted) the width lock at tt took the next code, so the window there read 2.0 ns instead of
+2.1 ns and the pulses 2.49 to 2.50 ns instead of 2.53 to 2.56 ns; latencies moved by at most
+0.006 ns.
 
 The crossed corners of `signoff/crossed.toml` (stability, tia and core benches at eight
-corners) all passed in the same `.ci/run`; the worst main-TIA phase margin there is 64.2 deg, at
-ff, 1.98 V, -20 C with high R and C. That `.ci/run` took 31 minutes on 8 cores and 214
-CPU-minutes of benches, just over the 30 minutes and 200 CPU-minutes that CI aims at; a run of
-the same benches on the commit before took 26 minutes and 183 CPU-minutes.
+corners, extracted core) all passed in the same `.ci/run`; the worst main-TIA phase margin there
+is @CROSS_PM@ deg, at ff, 1.98 V, -20 C with high R and C. That `.ci/run` took @WALL@ minutes on 8
+cores, @CPU@ CPU-minutes of signoff runs and @BENCH@ minutes of bench time, against the aims of
+30 minutes, 200 CPU-minutes and 185 bench-minutes before the model and the flow.
 
 ## Longer runs
 
@@ -97,10 +102,11 @@ Run the tests:
     make test
 
 `bash .ci/run` does what CI does: it installs what it uses, builds the co-simulation library,
-the stimulus and the core layout, runs `signoff run` on each configuration in `signoff/` (the row
-configuration on most cores, the others one after the other beside it), prints
-`signoff/pending`, runs the tests beside the signoff runs, and prints each bench's run time, the
-CPU time of the signoff runs and the CI wall time.
+the stimulus, the core layout and its extraction, runs `signoff run` on each configuration in
+`signoff/` (on 8 cores or more the row configuration on most cores and the others one after the
+other beside it, on fewer cores each in turn on all of them), prints `signoff/pending`, runs the
+tests beside the signoff runs, and prints each bench's run time, the CPU time of the signoff runs
+and the CI wall time.
 
 ## Instantiating the row
 
@@ -108,6 +114,9 @@ CPU time of the signoff runs and the CI wall time.
   `TRIG0 ... TRIG11 CLK RST_N ONE STROBE CAL_DONE SUM VBN VDD VSS`. Include the block files of
   `spice/` (every cell listed in `signoff/coincidence.toml`) and the kit's
   `sky130_fd_sc_hd__inv_2`, `__buf_1`, `__buf_2` and `__dfxtp_1` netlists from `$PDK_ROOT`.
+  For the core, include either its extraction `build/layout/core_extracted.spice` (`make
+  extracted`) or its schematic `spice/core.sp` with `spice/tia.sp` and `spice/comparator.sp`,
+  which has no wire loads and is faster than the drawn core.
 - **Co-simulation library**: `make all` builds `build/cosim/cal_fsm_cosim.so` from `rtl/` with
   Verilator. `spice/cal_logic.sp` loads it through ngspice's `d_cosim` as
   `$ROOT/build/cosim/cal_fsm_cosim.so`; replace `$ROOT` by the project folder where signoff
@@ -150,5 +159,5 @@ CPU time of the signoff runs and the CI wall time.
 | `signoff/` | sign-off configurations (row, window at slow and 85 C and with mismatch, crossed corners, drawn core), locked limits and the pending list |
 | `mk/` | make rules, and configurations of the longer make targets (pulse spread, offset spread, convergence) |
 | `doc/` | design review, design notes, logic description, the layout picture (`make layout-picture`) and the records of the make targets |
-| `tools/` | scripts of `make row` and its plot, the CI time table, the pulse-spread table and the deck copies of the longer runs |
+| `tools/` | scripts of `make row` and its plot, the finger merge of the extracted core, the CI time table, the pulse-spread table and the deck copies of the longer runs |
 | `tests/` | tests of the measurement scripts and the logic bench |
