@@ -237,17 +237,16 @@ Findings of the review of the plan for corners and the drawn core
      - serious
      - The stability bench instantiates its cores at the top level; the noise bench finds poly
        resistors by their ``.rbody`` name pattern.
-     - ``tests/test_noise.py``; the stability bench ran once on the extracted core at tt in a
-       scratch run (phase margin 80.4 deg for the main TIA). The noise bench has not run on it
-       yet.
+     - ``tests/test_noise.py``; the stability and noise benches run on the extracted core in
+       CI (main TIA 76.2 deg, noise 0.31 uA at tt), the noise bench once the shorted dummy
+       resistor stripes left the merged extraction, as they make no noise.
    * - R23
      - Once the core is drawn, benches that instantiate ``tia`` or ``comparator`` stop.
      - serious
      - Those benches hold the core with its other parts idle (``tia``, ``comparator``,
        ``stability``, ``core``, ``offset``, ``tia_headroom``).
-     - ``tia`` and ``comparator`` benches ran on the extracted core at tt and slow in scratch
-       runs (design notes); the rows run on the schematic core until the drawn core meets the
-       row.
+     - ``tia``, ``comparator``, ``core`` and ``offset`` benches run on the extracted core;
+       ``tia`` holds the ``tia_recovery`` row in CI (R24).
 
 Findings of the review of the drawn core and of the plan for its redrawing
 --------------------------------------------------------------------------
@@ -304,8 +303,10 @@ so.
      - serious
      - The extracted core's parallel fingers are merged into multiplied devices before
        simulation, which halves the run time of every bench that holds the core at equal
-       figures (design notes, CI time).
-     - the bench table of the CI log.
+       figures, the clock runs only around calibration, and the step pacer leaves WIDTH_SAMPLE
+       once the replica has reset (design notes, CI time).
+     - the bench table of the CI log: 169.3 bench-minutes and 24 minutes on 8 cores in the
+       clean-clone run of 0c0edef.
    * - R30
      - The latency's worst case is the aligned pair (2.70 ns at slow extracted), not the window
        edge, and the latency budget counted the small step.

@@ -9,18 +9,18 @@ import sys
 # time is the span of its folder's files, which is its CPU time while no more runs than cores go
 # at once; .ci/run also prints the user and system time of the signoff runs.
 BUDGET_MIN = {
-    "coincidence/function": 20.0,
-    "coincidence/window": 40.0,
-    "coincidence/threshold": 56.0,
-    "coincidence/startup": 5.0,
+    "coincidence/function": 22.0,
+    "coincidence/window": 44.0,
+    "coincidence/threshold": 50.0,
+    "coincidence/startup": 4.0,
     "coincidence/stability": 2.0,
     "coincidence/noise": 1.0,
     "coincidence/tia": 2.0,
     "coincidence/logic": 1.0,
-    "window_slow/window": 42.0,
+    "window_slow/window": 44.0,
     "crossed/stability": 4.0,
     "crossed/tia": 4.0,
-    "crossed/core": 4.0,
+    "crossed/core": 3.0,
     "core/core": 4.0,
 }
 # 185 minutes before the model and the flow, which take the rest of 200

@@ -22,7 +22,7 @@ bias_gen -> VBN (unit sources), VBD (delay cells, trimmed by WIDTH), VBT (TIAs),
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit @COMMIT@ on 2026-12-21:
+Every figure below comes from `.ci/run` on a clean clone of commit 0c0edef on 2026-12-21:
 `signoff run signoff/coincidence.toml`, and `signoff/window_slow.toml` for the window at slow and
 85 C and with mismatch. Every transistor row holds the drawn core (three TIAs with their
 followers and the two comparators) as extracted by signoff from its layout, with its parallel
@@ -39,25 +39,25 @@ is `build/signoff/coincidence/spec/table.md`.
 |---|---|---|---|---|---|---|---|
 | wrong decisions (function_typical at tt) | max | 0 events | 0 | 0 | 0 | extracted core | function |
 | CAL_DONE after reset release | max | 64 cycles | 49 | 49 | 49 | extracted core | function |
-| supply current, no photons | max | 3 mA | @SUPPLY@ mA | | | extracted core | function |
-| pixel pulse width, function run (own row) | min and max | 2.375 to 2.625 ns | @PW_TT@ | @PW_SLOW@ | @PW_FAST@ | extracted core | function |
-| pixel pulse width, window run (own row) | min and max | 2.375 to 2.625 ns | @PWW_TT@ | @PWW_SLOW@ | @PWW_FAST@ | extracted core | window |
-| coincidence window, as measured | min and max | 1.5 to 3.5 ns | @W_TT@ | @W_SLOW@ (missed) | @W_FAST@ | extracted core | window |
-| latency, second current edge to STROBE | max | 2.5 ns | @L_TT@ | @L_SLOW@ (missed) | @L_FAST@ | extracted core | window |
-| window / latency at slow and 85 C (own rows) | min and max / max | 1.5 to 3.5 / 2.5 ns | | @W_HOT@ / @L_HOT@ (latency missed) | | extracted core | window (`signoff/window_slow.toml`) |
-| window / latency / pulse width with mismatch, slow, 2 samples (own rows) | as above | | | @W_MM@ / @L_MM@ / @PW_MM@ (window and latency missed) | | extracted core | window (`signoff/window_slow.toml`) |
-| ONE threshold error after trim | min and max | +-0.2 u | | @T1@ | | extracted core | threshold, 2 x 16 samples |
-| STROBE threshold error after trim | min and max | +-0.2 u | | @T2@ | | extracted core | threshold, 2 x 16 samples |
-| ONE / STROBE error before trim | printed | | | @T1U@ / @T2U@ | | extracted core | threshold, 2 x 16 samples |
-| phase margin, main TIA (0.8 u, 3.8 u) | min | 55 deg | @PM_TT@ | @PM_SLOW@ | @PM_FAST@ | extracted core | stability |
-| phase margin, ONE replica (codes 0, 31) | min | 55 deg | @PO_TT@ | @PO_SLOW@ | @PO_FAST@ | extracted core | stability |
-| phase margin, STROBE replica (codes 0, 31) | min | 55 deg | @PS_TT@ | @PS_SLOW@ | @PS_FAST@ | extracted core | stability |
-| phase margin, main TIA at 12.8 u (own row) | min | 55 deg | @PF_TT@ | @PF_SLOW@ | @PF_FAST@ | extracted core | stability |
-| positive loop gain at 12.8 u (own row) | max | 1 | @PL_TT@ | @PL_SLOW@ | @PL_FAST@ | extracted core | stability |
-| TIA recovery after 12 units (own row) | max | 10 ns | @R_TT@ | @R_SLOW@ | @R_FAST@ | extracted core | tia |
-| unit current after 100 ns and 100 us ramps | min | 5 uA | @U_TT@ | @U_SLOW@ | @U_FAST@ | extracted core | startup |
-| bias settling after the supply's final level (own row) | max | 1000 ns | @S_TT@ | @S_SLOW@ | @S_FAST@ | extracted core | startup |
-| input-referred noise (stretch) | max | 0.5 uA | @N_TT@ | @N_SLOW@ | @N_FAST@ | extracted core | noise |
+| supply current, no photons | max | 3 mA | 2.62 mA | | | extracted core | function |
+| pixel pulse width, function run (own row) | min and max | 2.375 to 2.625 ns | 2.48 to 2.49 | 2.48 to 2.51 | 2.48 to 2.50 | extracted core | function |
+| pixel pulse width, window run (own row) | min and max | 2.375 to 2.625 ns | 2.53 to 2.56 | 2.48 to 2.51 | 2.48 to 2.51 | extracted core | window |
+| coincidence window, as measured | min and max | 1.5 to 3.5 ns | 1.8 | 1.4 (missed) | 1.8 | extracted core | window |
+| latency, second current edge to STROBE | max | 2.5 ns | 2.14 | 2.70 (missed) | 1.89 | extracted core | window |
+| window / latency at slow and 85 C (own rows) | min and max / max | 1.5 to 3.5 / 2.5 ns | | 1.5 / 2.83 (latency missed) | | extracted core | window (`signoff/window_slow.toml`) |
+| window / latency / pulse width with mismatch, slow, 2 samples (own rows) | as above | | | 1.3 / 2.72 / 2.40 to 2.57 (window and latency missed) | | extracted core | window (`signoff/window_slow.toml`) |
+| ONE threshold error after trim | min and max | +-0.2 u | | -0.032 to +0.097 | | extracted core | threshold, 2 x 16 samples |
+| STROBE threshold error after trim | min and max | +-0.2 u | | +0.023 to +0.168 | | extracted core | threshold, 2 x 16 samples |
+| ONE / STROBE error before trim | printed | | | -0.86 to +0.67 / -0.30 to +0.50 | | extracted core | threshold, 2 x 16 samples |
+| phase margin, main TIA (0.8 u, 3.8 u) | min | 55 deg | 76.2 | 87.1 | 76.6 | extracted core | stability |
+| phase margin, ONE replica (codes 0, 31) | min | 55 deg | 81.9 | 84.2 | 85.8 | extracted core | stability |
+| phase margin, STROBE replica (codes 0, 31) | min | 55 deg | 78.0 | 84.4 | 80.0 | extracted core | stability |
+| phase margin, main TIA at 12.8 u (own row) | min | 55 deg | 110.2 | 167.6 | 101.6 | extracted core | stability |
+| positive loop gain at 12.8 u (own row) | max | 1 | 0.004 | 0.001 | 0.013 | extracted core | stability |
+| TIA recovery after 12 units (own row) | max | 10 ns | 2.17 | 3.21 | 1.43 | extracted core | tia |
+| unit current after 100 ns and 100 us ramps | min | 5 uA | 21.1 | 19.5 | 23.1 | extracted core | startup |
+| bias settling after the supply's final level (own row) | max | 1000 ns | 256 | 276 | 247 | extracted core | startup |
+| input-referred noise (stretch) | max | 0.5 uA | 0.31 | 0.28 | 0.33 | extracted core | noise |
 | logic bench failures | max | 0 | 0 | | | logic model | logic |
 
 The function and window benches hold their time step near 40 ps while the row times anything
@@ -69,8 +69,8 @@ extracted) the width lock at tt took the next code, so the window there read 2.0
 
 The crossed corners of `signoff/crossed.toml` (stability, tia and core benches at eight
 corners, extracted core) all passed in the same `.ci/run`; the worst main-TIA phase margin there
-is @CROSS_PM@ deg, at ff, 1.98 V, -20 C with high R and C. That `.ci/run` took @WALL@ minutes on 8
-cores, @CPU@ CPU-minutes of signoff runs and @BENCH@ minutes of bench time, against the aims of
+is 71.0 deg, at ff, 1.98 V, -20 C with high R and C. That `.ci/run` took 24 minutes on 8
+cores, 170.6 CPU-minutes of signoff runs and 169.3 minutes of bench time, against the aims of
 30 minutes, 200 CPU-minutes and 185 bench-minutes before the model and the flow.
 
 ## Longer runs
