@@ -4,8 +4,8 @@
 * driven in quadrature at pace_hz hold the time step at about a tenth of its period (31 to 48 ps
 * at 2 GHz, from their truncation error) whenever a trigger, ONE, STROBE or a width trial is
 * high after the supply ramp, which is whenever the row times anything. WIDTH_SAMPLE counts only
-* while the replica's end is also high: its edge captures that end, and the replica resets within
-* about half a nanosecond once WIDTH_START falls, so the rest of the sample times nothing.
+* while the replica's end is also high: its edge captures that end, and the replica resets once
+* WIDTH_START falls, so the rest of the sample times nothing.
 * Elsewhere (supply ramp, reset, threshold search, idle row) the step follows the circuit, up to
 * the deck's cap.
 * The ramp is left out because ONE and STROBE float up to a third of the supply while it rises.
