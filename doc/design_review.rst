@@ -365,3 +365,84 @@ so.
      - moderate
      - Not built yet: the systematic part is to be found and removed.
      - ``threshold`` rows.
+
+Findings of the review of the plan for the model, the flow and the datasheet
+----------------------------------------------------------------------------
+
+The plan for the Verilog-A model, its bench and Poisson target, the reset test, the OpenROAD
+flow, the last two planted faults and the datasheet was read by one reviewer before design work,
+against the limits, the circuits, the benches and signoff's documentation. The reviewer ran the
+tia bench at three corners, one linearity deck on the extracted core and one on the schematic
+core with the planted resistor slip at tt, a Monte Carlo of the window estimator in Python, a
+timed OpenVAF prototype of the model and small Icarus cases. The figures below are the
+reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R39
+     - A model with one linear transimpedance misses the transistors by 5 to 12 %. Settled
+       OUT_MAIN at tt (extracted core) falls by 70.1, 61.5 and 55.2 mV for the first, second and
+       third unit, so the best single slope still misses by 5.3 % at 1 u and 3 u.
+     - serious
+     - The model's static transfer is fitted through the settled levels at 0 to 5 u above the
+       pedestal, and the 2.5 ns pulses that the figure compares then test its dynamics.
+     - ``model`` bench at tt, slow and fast; the fit's tests on a curved transfer with a known
+       answer.
+   * - R40
+     - A transimpedance row of 3 to 8 kOhm read as the fitted slope over a nominal 20 uA fails
+       the healthy design at slow (about 2.74 kOhm), and the unit current itself moves from 19.1
+       to 23.2 uA over the corners.
+     - serious
+     - ``model.transimpedance_kohm`` is the 1 u chord divided by the unit current measured in
+       the same run (about 3.2 to 3.3 kOhm). The planted resistor slip names that row alone.
+     - ``model_transimpedance_kohm`` row at three corners, and its planted fault.
+   * - R41
+     - A statistical window at one rate cannot be both unbiased and cheap. The estimator reads
+       -1.5 % at 0.25 MHz and -13.3 % at 4 MHz on an ideal row, and 1,000 STROBE events need
+       23,000 pixel pulses at 2 MHz, about 190 CPU-seconds of the model.
+     - serious
+     - The bench scores the model at 4 MHz against the same estimator applied to an event-level
+       replay of the same trigger times at the swept window, so the pile-up bias cancels.
+     - the replay's tests on synthetic streams at 0.25 and 4 MHz; ``model_window``.
+   * - R42
+     - The CI budget left out the planted fault's reruns of the model bench at three corners and
+       its ``make extracted``, about 13.5 minutes, which takes the total to about 198 of 200
+       bench-minutes, and ``tools/bench_times.py`` had no share for the new benches.
+     - moderate
+     - The model bench holds its transistor work to a few transients a corner. The new benches
+       get their shares in ``tools/bench_times.py`` and the total is 200.
+     - the CPU total and bench table that ``.ci/run`` prints.
+   * - R43
+     - A window swept at trim code 16 is not the calibrated window: at slow the STROBE code sits
+       near 10, so an aligned pair overdrives STROBE by 0.2 u instead of 0.5 u.
+     - moderate
+     - The bench finds the codes that the search would reach from its staircase run, and fits
+       the references and sweeps the window at those codes.
+     - the codes printed by the ``model`` bench against those of the ``function`` bench.
+   * - R44
+     - In Icarus 13, ``$isunknown`` of a concatenation of buses reports an unknown where there is
+       none, so a reset test written that way counts every cycle of the clean RTL.
+     - moderate
+     - The reset test counts bit by bit with ``===``, and its count is shown to catch a register
+       left out of reset.
+     - ``logic_reset`` row and its planted case.
+   * - R45
+     - Two time constants and a damping over-fit a response that has two parameters, and two
+       real poles give no overshoot where the transistors show 0.8 to 2.5 %.
+     - minor
+     - The dynamics are fitted as omega0 and zeta alone.
+     - the fit's tests on second-order steps with zeta 0.7 and 1.2.
+   * - R46
+     - ``make poisson`` as planned would save about 98 million points at 0.25 MHz and run out of
+       memory.
+     - minor
+     - Only the decisions are kept, each rate runs in seeded segments, and the window is scored
+       with the trigger counts delivered.
+     - ``doc/records/poisson.txt``, which gives the run's time and peak memory.

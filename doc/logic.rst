@@ -18,12 +18,13 @@ TRIM_ONE[4:0]           out        ONE trim DAC code
 TRIM_STROBE[4:0]        out        STROBE trim DAC code
 WIDTH[4:0]              out        VBD current DAC code (a higher code gives a shorter delay)
 WIDTH_START             out        launches the width replica
+WIDTH_SAMPLE            out        clocks the replica's end into WIDTH_DONE, one period after WIDTH_START
 CAL_HALF                out        switches on the 0.525 u calibration sink
 CAL_ONE                 out        switches on the further 1.0 u calibration sink
 CAL_DONE                out        calibration finished, enables the pixels and output monostables
 ======================  =========  ==========================================================
 
-While RST_N is low the outputs hold these values: TRIM_ONE, TRIM_STROBE and WIDTH at 16, and WIDTH_START, CAL_HALF, CAL_ONE and CAL_DONE low.
+While RST_N is low the outputs hold these values: TRIM_ONE, TRIM_STROBE and WIDTH at 16, and WIDTH_START, WIDTH_SAMPLE, CAL_HALF, CAL_ONE and CAL_DONE low.
 
 Registers
 ---------
@@ -55,7 +56,7 @@ The calibration currents carry half a step more than the thresholds, so the sear
 Width search
 ------------
 
-The width search starts from WIDTH = 16, which has held VBD since reset. Each trial sets its bit, lets VBD settle for two cycles, raises WIDTH_START for one cycle and samples WIDTH_DONE at the edge that lowers it. WIDTH_DONE high at that edge means the four delay cells took less than one period, so the bit is cleared. The decision leaves the synchroniser two cycles later, and the chain gets one more cycle to clear before the next trial. A trial takes six cycles and the search ends at the 32nd edge. It keeps the largest code whose replica delay is still at least 10 ns.
+The width search starts from WIDTH = 16, which has held VBD since reset. Each trial sets its bit, lets VBD settle for two cycles and raises WIDTH_START for one cycle. The edge that lowers WIDTH_START raises WIDTH_SAMPLE, which clocks the end of the replica into a flip-flop in the analog part, so WIDTH_DONE holds the replica's state one period after the launch. WIDTH_DONE high means the four delay cells took less than one period, so the bit is cleared. The decision leaves the synchroniser two cycles later, and the chain gets one more cycle to clear before the next trial. A trial takes six cycles and the search ends at the 32nd edge. It keeps the largest code whose replica delay is still at least 10 ns.
 
 Cycle count
 -----------
@@ -98,13 +99,14 @@ Position    Bit        Signal
 ==========  ==============  =================
 Position    Bits            Signals
 ==========  ==============  =================
-1 to 5      out_vec[18:14]  TRIM_ONE[4:0]
-6 to 10     out_vec[13:9]   TRIM_STROBE[4:0]
-11 to 15    out_vec[8:4]    WIDTH[4:0]
-16          out_vec[3]      WIDTH_START
-17          out_vec[2]      CAL_HALF
-18          out_vec[1]      CAL_ONE
-19          out_vec[0]      CAL_DONE
+1 to 5      out_vec[19:15]  TRIM_ONE[4:0]
+6 to 10     out_vec[14:10]  TRIM_STROBE[4:0]
+11 to 15    out_vec[9:5]    WIDTH[4:0]
+16          out_vec[4]      WIDTH_START
+17          out_vec[3]      WIDTH_SAMPLE
+18          out_vec[2]      CAL_HALF
+19          out_vec[1]      CAL_ONE
+20          out_vec[0]      CAL_DONE
 ==========  ==============  =================
 
 Build the library with ``make cosim``, which writes ``build/cosim/cal_fsm_cosim.so``. A deck loads it as ``$ROOT/build/cosim/cal_fsm_cosim.so`` and sets every delay explicitly, because XSPICE defaults to 1 ns. The adc_bridge and dac_bridge models take 0.1 ns delays and edges, and the d_cosim model takes ``delay=0.1n``. ``benches/blocks/cosim_check.sp`` contains the instance lines to copy. It drives the logic from a stand-in for the analog whose searches must end at TRIM_ONE 21, TRIM_STROBE 9 and WIDTH 12, and prints the figures below.
@@ -140,20 +142,69 @@ width_*             replica 21.4, 11.7, 29, 40 and 8 ns at code 0 with slopes of
 reset_*             RST_N pulsed for 4 ns during each search and after CAL_DONE, and for 1 ns, then a full calibration
 ==================  ==================================================================
 
-``tests/test_logic.py`` runs the bench on the design and on copies with the ONE decision or the width decision inverted, which must fail.
+``tests/test_logic.py`` runs the bench on the design and on copies with the ONE decision or the width decision inverted, which must fail. The planted fault ``tests/faults/cal_fsm_strobe_sense.patch`` turns the STROBE decision over, and the row ``logic_bench`` must fail on it.
+
+Reset test
+----------
+
+``make logic-reset`` compiles ``cal_fsm`` with ``tb/cal_fsm_reset_tb.sv`` in Icarus Verilog (``-g2012``) under ``build/logic_reset`` and runs it. The testbench holds RST_N low for four cycles with DEC_ONE, DEC_STROBE and WIDTH_DONE low, releases it between two edges and runs 100 more cycles. After the release the three inputs follow a pseudo-random pattern, so both threshold searches and the width search run to CAL_DONE. Every output bit is sampled at each falling CLK edge and whenever an output changes, from just after the first rising edge in reset to the end. The test prints each bit that is x or z when it is first seen, the codes every 20 cycles and the cycle of CAL_DONE. Its last line is ``unknown_outputs = N``, the number of the 22 output bits that were unknown at least once.
+
+Note that RST_N is low from time zero, so the simulator sees no falling edge on it, and the registers are cleared at the first rising CLK edge. The outputs are unknown before that edge, which is why the test starts there.
+
+The ``logic`` bench of ``signoff/coincidence.toml`` runs ``make -s logic-bench logic-reset``, so signoff reads the figure as ``logic.unknown_outputs``. The row ``logic_reset`` allows no unknown output bit.
+
+OpenROAD flow
+-------------
+
+``make flow`` runs ``flow/run.py``, which takes ``cal_fsm`` through the stock OpenROAD-flow-scripts flow in ``$FLOW_HOME`` on the sky130hd platform, from synthesis to the routed final database (``6_final.odb``). The design configuration is ``flow/config.mk`` and the constraints are in ``flow/cal_fsm.sdc``. The script needs FLOW_HOME and PDK_ROOT, empties ``build/flow`` and works there.
+
+===============  ===============================================================
+Setting          Value
+===============  ===============================================================
+Clock            CLK, 10 ns (100 MHz), 0.1 ns uncertainty
+Derate           ``set_timing_derate -early 0.95 -late 1.05`` on every delay
+Inputs           RST_N, DEC_ONE, DEC_STROBE and WIDTH_DONE, 2 ns input delay, driven by sky130_fd_sc_hd__buf_2
+Outputs          2 ns output delay, 5 fF load
+Slow corner      ``sky130_fd_sc_hd__ss_n40C_1v60.lib``, maximum RC
+Fast corner      ``sky130_fd_sc_hd__ff_n40C_1v95.lib``, minimum RC
+Repair           CORNERS = slow fast, HOLD_SLACK_MARGIN = 0.1 ns
+Run              NUM_CORES = 1, OR_SEED = 1
+===============  ===============================================================
+
+The Liberty files lie in ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib``. The kit has no Liberty at 1.62 V or 1.98 V, so the nearest supplies are used. At 1.60 V the cells are slower at -40 C than at 100 C, and at 1.95 V they are faster at -40 C, so each file is the more extreme of its pair. The RC rules are ``rules.openrcx.sky130A.max.calibre`` and ``rules.openrcx.sky130A.min.calibre`` in ``$PDK_ROOT/sky130A/libs.tech/openlane``.
+
+Pin access takes over a minute on one core. ``flow/pin_access.tcl`` runs a first pass with one access point a pin before global routing, which shortens the flow's own pass, and detailed routing reuses the result (``-no_pin_access``).
+
+After the flow the script opens the final database in OpenROAD once for the checks and once for each corner. The checks session runs ``drt::check_drc`` and ``check_antennas``. Each timing session loads that corner's Liberty alone, reads ``flow/cal_fsm.sdc`` with its derate, propagates the clock, extracts parasitics with the corner's RC rules and writes the five worst setup and hold paths of each path group to ``build/flow/timing/CORNER/setup.rpt`` and ``hold.rpt``. The groups include the recovery and removal checks of the reset. The script prints its progress and ends with these figures.
+
+=======================  ==============================================================
+Figure                   Meaning
+=======================  ==============================================================
+violations               routing DRC violations plus nets with antenna violations
+setup_slack_slow_ns      worst setup or recovery slack at the slow corner
+hold_slack_slow_ns       worst hold or removal slack at the slow corner
+setup_slack_fast_ns      worst setup or recovery slack at the fast corner
+hold_slack_fast_ns       worst hold or removal slack at the fast corner
+=======================  ==============================================================
+
+The script exits non-zero if a step fails, and prints no figure whose report is missing or cannot be read. ``tests/test_flow.py`` tests the report readers. The ``flow`` bench of ``signoff/coincidence.toml`` runs ``make -s flow``, and the rows ``flow_violations``, ``flow_setup_slow``, ``flow_hold_slow``, ``flow_setup_fast`` and ``flow_hold_fast`` judge the figures.
 
 Results
 -------
 
-The figures below come from the RTL, with Verilator 5.046 and ngspice 45 (``signoff sim`` at tt, slow and fast, which give the same values because the stand-in does not depend on the corner).
+The figures below come from the RTL, with Verilator 5.046 and ngspice 45 (``signoff sim`` at tt, slow and fast, which give the same values because the stand-in does not depend on the corner), Icarus Verilog 13 and OpenROAD 26Q2.
 
 ==================================  ===========================================
 Run                                 Result
 ==================================  ===========================================
 ``make logic-bench``                21 cases pass, ``failures = 0``
 ``cosim_check``, tt, slow and fast  cal_cycles 49, trim_one 21, trim_strobe 9, width 12, cal_currents_on 0
+``make logic-reset``                ``unknown_outputs = 0``, CAL_DONE at cycle 49
+``signoff sim``, flow bench         0 violations, setup slack 5.5100 ns (slow) and 7.2136 ns (fast), hold slack 0.5975 ns (slow) and 0.1083 ns (fast)
 ==================================  ===========================================
 
 With the slow comparator, crossing 16.7 ends at 16 (threshold 0.7 step low) because its last trial has a residue of 0.2 step. The fast comparator gives 17.
 
-The reset test in Icarus and the OpenROAD flow have not been run yet.
+The flow figures come from ``signoff sim signoff/coincidence.toml flow --corner tt``, which took 2 min 38 s of wall time and 2 min 38 s of CPU time on one core. The worst setup path at the slow corner ends at the output TRIM_ONE[4], and the worst hold path at the fast corner runs from reset_sync[0] to reset_sync[1]. The same command on the logic bench, built from scratch, took 44 s of wall time and 42 s of CPU time, of which the reset test takes well under a second.
+
+With the planted STROBE fault applied to a copy of the project, ``signoff sim signoff/coincidence.toml logic --corner tt`` printed ``failures = 17``. TRIM_STROBE ended at 0 or 31 in every calibration, and the row ``logic_bench`` was missed.

@@ -5,8 +5,10 @@ LOGIC_RTL := $(LOGIC_CORE) $(ROOT)/rtl/cal_fsm_cosim.sv
 LOGIC_TB := $(ROOT)/tb/analog_model.sv $(ROOT)/tb/cal_fsm_tb.sv
 COSIM_LIB := $(BUILD)/cosim/cal_fsm_cosim.so
 LOGIC_BENCH := $(BUILD)/logic/obj/cal_fsm_tb
+RESET_TB := $(ROOT)/tb/cal_fsm_reset_tb.sv
+RESET_TEST := $(BUILD)/logic_reset/cal_fsm_reset_tb.vvp
 
-.PHONY: cosim logic-lint logic-bench
+.PHONY: cosim logic-lint logic-bench logic-reset
 
 cosim: $(COSIM_LIB)
 
@@ -39,3 +41,13 @@ logic-bench: $(LOGIC_BENCH)
 	@echo "logic-bench: running"
 	@cd $(BUILD)/logic && { $(LOGIC_BENCH) +verilator+quiet > bench.log 2>&1; status=$$?; \
 		grep -v 'Verilog [$$]finish' bench.log; exit $$status; }
+
+$(RESET_TEST): $(LOGIC_CORE) $(RESET_TB)
+	@echo "logic-reset: building"
+	@mkdir -p $(BUILD)/logic_reset
+	@iverilog -g2012 -s cal_fsm_reset_tb -o $@ $(LOGIC_CORE) $(RESET_TB) \
+		> $(BUILD)/logic_reset/build.log 2>&1 || { cat $(BUILD)/logic_reset/build.log; rm -f $@; exit 1; }
+
+logic-reset: $(RESET_TEST)
+	@echo "logic-reset: running"
+	@cd $(BUILD)/logic_reset && vvp -n $(RESET_TEST)

@@ -37,11 +37,11 @@ def test_run_times_add_up_by_bench(tmp_path):
 
 def test_over_budget_is_printed(tmp_path, capsys):
     top = make_report(tmp_path)
-    make_run(top / "spec", "window", "tt", 0.0, 186.0 * 60)
+    make_run(top / "spec", "window", "tt", 0.0, 201.0 * 60)
     assert bench_times.main([str(top / "report.json")]) == 0
     output = capsys.readouterr().out
     assert "over its share" in output
-    assert "OVER the 185 min budget" in output
+    assert "OVER the 200 min budget" in output
 
 
 def test_missing_report_fails(tmp_path):

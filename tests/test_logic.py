@@ -84,3 +84,42 @@ def test_decision_before_the_sample_arrives_fails(tmp_path):
     result = run_bench(tmp_path / "build", core)
     assert result.returncode == 0, result.stdout + result.stderr
     assert {"width_slow", "width_fast"} & failed_cases(result.stdout)
+
+
+def run_reset_test(build, core=CORE):
+    print(f"running logic-reset in {build}", flush=True)
+    return subprocess.run(
+        ["make", "-s", "-C", str(ROOT), "logic-reset", f"BUILD={build}", f"LOGIC_CORE={core}"],
+        capture_output=True, text=True, timeout=600,
+    )
+
+
+def unknown_outputs(output):
+    lines = output.strip().splitlines()
+    match = re.fullmatch(r"unknown_outputs = (\d+)", lines[-1])
+    assert match, f"last line is not the figure: {lines[-1]!r}"
+    return int(match.group(1))
+
+
+def test_reset_test_passes_the_design(tmp_path):
+    result = run_reset_test(tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert unknown_outputs(result.stdout) == 0
+
+
+def test_reset_test_finds_a_register_left_out_of_reset(tmp_path):
+    # CAL_ONE keeps no reset value, so it stays unknown until the search sets it
+    core = mutant(tmp_path, "            CAL_ONE         <= 1'b0;\n            CAL_DONE", "            CAL_DONE")
+    result = run_reset_test(tmp_path / "build", core)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert unknown_outputs(result.stdout) >= 1
+    assert "unknown: CAL_ONE" in result.stdout
+
+
+def test_reset_test_refuses_garbled_output():
+    for text in ["", "unknown_outputs = \n", "unknown_outputs = x\n", "unknown_outputs = 0\nextra\n"]:
+        try:
+            unknown_outputs(text)
+        except (AssertionError, IndexError):
+            continue
+        raise AssertionError(f"accepted {text!r}")

@@ -16,15 +16,16 @@ BUDGET_MIN = {
     "coincidence/stability": 2.0,
     "coincidence/noise": 1.0,
     "coincidence/tia": 2.0,
-    "coincidence/logic": 1.0,
+    "coincidence/logic": 1.5,
+    "coincidence/model": 11.5,
+    "coincidence/flow": 3.0,
     "window_slow/window": 44.0,
     "crossed/stability": 4.0,
     "crossed/tia": 4.0,
     "crossed/core": 3.0,
     "core/core": 4.0,
 }
-# 185 minutes before the model and the flow, which take the rest of 200
-TOTAL_BUDGET_MIN = 185.0
+TOTAL_BUDGET_MIN = 200.0
 
 
 def run_folders(spec):

@@ -88,9 +88,11 @@ These make targets are too long for CI. Each writes its record to `doc/records/`
 
 ## Set-up
 
-You need the machine's tools: ngspice 45 with d_cosim, Verilator 5, Icarus Verilog, Python 3
-with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`,
-which judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is
+You need the machine's tools: ngspice 45 with d_cosim, OpenVAF, Verilator 5, Icarus Verilog 13,
+OpenROAD-flow-scripts under `$FLOW_HOME` (with OpenROAD and Yosys on the path, and Debian's
+`time`), KLayout with its Python under `$PYTHON_EXE`, Python 3 with NumPy, matplotlib and pytest,
+the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every row of
+the specification. Only a run whose last line is `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 Run the whole row at the typical corner and print its decisions:
@@ -155,9 +157,11 @@ and the CI wall time.
 | `layout/` | KLayout Python script of the drawn core, its device and router modules, and the core's decision deck |
 | `rtl/` | calibration logic and its co-simulation wrapper |
 | `benches/` | ngspice benches, the SPAD front-end model, stimulus and measurement scripts |
-| `tb/` | self-checking Verilator bench of the logic |
+| `tb/` | self-checking Verilator bench of the logic and its reset test in Icarus |
+| `model/` | Verilog-A model of the row, its bench (block runs, fit, comparison) and the Poisson target |
+| `flow/` | OpenROAD flow of the calibration logic on sky130hd and its timing and check scripts |
 | `signoff/` | sign-off configurations (row, window at slow and 85 C and with mismatch, crossed corners, drawn core), locked limits and the pending list |
 | `mk/` | make rules, and configurations of the longer make targets (pulse spread, offset spread, convergence) |
-| `doc/` | design review, design notes, logic description, the layout picture (`make layout-picture`) and the records of the make targets |
-| `tools/` | scripts of `make row` and its plot, the finger merge of the extracted core, the CI time table, the pulse-spread table and the deck copies of the longer runs |
-| `tests/` | tests of the measurement scripts and the logic bench |
+| `doc/` | datasheet (`datasheet.rst`, tables and plots by `make datasheet`), model, logic description, design review, design notes, the layout picture (`make layout-picture`) and the records of the make targets |
+| `tools/` | scripts of `make row` and its plot, the finger merge of the extracted core, the CI time table, the pulse-spread table, the deck copies of the longer runs and the datasheet generator |
+| `tests/` | tests of the measurement scripts, the model fit, the flow's report readers, the datasheet generator and the logic benches; planted faults in `tests/faults/` |
