@@ -573,6 +573,7 @@ def main():
     static = static_analysis(spice.table(folder / "static.dat", ["v(out_main)", "v(out_one)", "v(out_strobe)",
                                                                   "i(Vsense)", "i(Vcal_sense)"]))
     progress(f"unit {static['unit_a'] * 1e6:.3f} uA, 1 u chord {static['kohm']:.4f} kOhm")
+    print(f"transimpedance_kohm = {static['kohm']:.5f}", flush=True)
 
     # trim codes
     codes = calibrate(folder, header, netlist, vdd, record)
@@ -678,7 +679,6 @@ def main():
     for count, transistor, error in zip(summary["transimpedance"]["units"], pulses["volts_per_unit"], errors):
         progress(f"{count}-unit pulse: transistors {transistor * 1e3:.3f} mV per unit at its end")
         print(f"transimpedance_error_pct = {error:.4f}")
-    print(f"transimpedance_kohm = {static['kohm']:.5f}")
     progress(f"model {score['model_strobes']} and replay {score['replay_strobes']} STROBE events "
              f"from {sum(score['counts'])} triggers in {score['duration_s'] * 1e6:.1f} us")
     print(f"window_swept_ns = {window_ns:.4f}")
@@ -688,9 +688,15 @@ def main():
     return 0
 
 
+# A transistor response that cannot be fitted (a decision missing, a measure not found) ends the
+# bench with the figures printed so far, so that the gain still reaches its row and every row whose
+# figure is missing fails as not measured. A simulator failure voids the run.
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SpiceError, fit.FitError, ValueError) as error:
+    except fit.FitError as error:
+        print(f"model bench stopped, no model figures: {error}", file=sys.stderr, flush=True)
+        sys.exit(0)
+    except (spice.SpiceError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr, flush=True)
         sys.exit(1)

@@ -8,19 +8,27 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORE = ROOT / "rtl" / "cal_fsm.sv"
 
 
-def run_bench(build, core=CORE):
-    print(f"running logic-bench in {build}", flush=True)
+def run_target(target, build, core):
+    print(f"running {target} in {build}", flush=True)
     return subprocess.run(
-        ["make", "-s", "-C", str(ROOT), "logic-bench", f"BUILD={build}", f"LOGIC_CORE={core}"],
+        ["make", "-s", "-C", str(ROOT), target, f"BUILD={build}", f"LOGIC_CORE={core}"],
         capture_output=True, text=True, timeout=600,
     )
 
 
-def failures(output):
+def last_figure(output, name):
     lines = output.strip().splitlines()
-    match = re.fullmatch(r"failures = (\d+)", lines[-1])
+    match = re.fullmatch(rf"{name} = (\d+)", lines[-1])
     assert match, f"last line is not the figure: {lines[-1]!r}"
     return int(match.group(1))
+
+
+def run_bench(build, core=CORE):
+    return run_target("logic-bench", build, core)
+
+
+def failures(output):
+    return last_figure(output, "failures")
 
 
 def failed_cases(output):
@@ -87,18 +95,11 @@ def test_decision_before_the_sample_arrives_fails(tmp_path):
 
 
 def run_reset_test(build, core=CORE):
-    print(f"running logic-reset in {build}", flush=True)
-    return subprocess.run(
-        ["make", "-s", "-C", str(ROOT), "logic-reset", f"BUILD={build}", f"LOGIC_CORE={core}"],
-        capture_output=True, text=True, timeout=600,
-    )
+    return run_target("logic-reset", build, core)
 
 
 def unknown_outputs(output):
-    lines = output.strip().splitlines()
-    match = re.fullmatch(r"unknown_outputs = (\d+)", lines[-1])
-    assert match, f"last line is not the figure: {lines[-1]!r}"
-    return int(match.group(1))
+    return last_figure(output, "unknown_outputs")
 
 
 def test_reset_test_passes_the_design(tmp_path):

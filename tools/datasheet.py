@@ -155,13 +155,17 @@ def read_values(path):
     return values
 
 
-def read_report(path):
-    """(verdict, {check: status}, {row: spec item}) of report.json."""
+def read_json(path):
     try:
         with open(path) as handle:
-            report = json.load(handle)
+            return json.load(handle)
     except json.JSONDecodeError as error:
         raise DatasheetError(f"{path}:{error.lineno}: not JSON, {error.msg}") from None
+
+
+def read_report(path):
+    """(verdict, {check: status}, {row: spec item}) of report.json."""
+    report = read_json(path)
     if not isinstance(report, dict):
         raise DatasheetError(f"{path}:1: not a report object")
     for key in ("verdict", "checks"):
@@ -563,11 +567,7 @@ def plot_threshold(places, one_before, one_after, strobe_before, strobe_after, l
 
 def read_model_params(path):
     """The transfer curves and swept window that the model bench writes for one corner."""
-    try:
-        with open(path) as handle:
-            params = json.load(handle)
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{path}:{error.lineno}: not JSON, {error.msg}") from None
+    params = read_json(path)
     missing = [key for key in MODEL_KEYS if key not in params]
     if missing:
         raise DatasheetError(f"{path}: no key {', '.join(missing)}")
