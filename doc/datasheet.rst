@@ -132,7 +132,7 @@ core. "RTL" marks the logic testbench and the reset test, and "routed netlist" t
 OpenROAD flow. A phase margin of 180 deg means that the loop gain stays below unity, so the loop
 has no crossing.
 
-The design does not meet every row yet. In the clean-clone ``.ci/run`` of commit 0c0edef, on the
+The design does not meet every row yet. In the clean-clone ``.ci/run`` of commit c02b407, on the
 extracted core, the window was 1.4 ns at slow against the specification's least window of 1.5 ns,
 and the latency reached 2.70 ns at slow and 2.83 ns at slow and 85 C against 2.5 ns. With mismatch
 at slow the window fell to 1.3 ns in one of two samples. The wiring of the drawn core at the main

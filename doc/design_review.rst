@@ -417,7 +417,9 @@ reviewer's.
        bench-minutes, and ``tools/bench_times.py`` had no share for the new benches.
      - moderate
      - The model bench holds its transistor work to a few transients a corner. The new benches
-       get their shares in ``tools/bench_times.py`` and the total is 200.
+       get their shares in ``tools/bench_times.py`` and the total is 200. Not met: the
+       clean-clone ``.ci/run`` of c02b407 took 224.4 CPU-minutes and 37 minutes
+       (``signoff/pending``: ci_budget).
      - the CPU total and bench table that ``.ci/run`` prints.
    * - R43
      - A window swept at trim code 16 is not the calibrated window: at slow the STROBE code sits

@@ -22,18 +22,22 @@ bias_gen -> VBN (unit sources), VBD (delay cells, trimmed by WIDTH), VBT (TIAs),
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 0c0edef on 2026-12-21:
+Every figure below comes from `.ci/run` on a clean clone of commit c02b407 on 2026-12-21:
 `signoff run signoff/coincidence.toml`, and `signoff/window_slow.toml` for the window at slow and
 85 C and with mismatch. Every transistor row holds the drawn core (three TIAs with their
 followers and the two comparators) as extracted by signoff from its layout, with its parallel
 fingers merged (`make extracted`); the other blocks are their schematics with junction areas.
 signoff prints such a row as "met on the schematic", because some cells of the bench have no
-layout. The logic bench runs the calibration logic around a model of the analog. Corners: tt
+layout. The model bench fits the Verilog-A model (`model/`, `doc/model.rst`) to block runs of the
+extracted core at each corner and compares the two; the logic bench runs the calibration logic
+around a stand-in for the analog, the reset test runs it in Icarus, and the flow bench takes it
+through the stock OpenROAD flow on sky130hd and times the routed netlist. Corners: tt
 (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C);
 the threshold rows run at slow with 16 mismatch samples at -20 C and at 85 C. Each cell gives
 the worst value of that corner, and a range where both ends matter. `signoff/pending` lists what
 is not met yet: the window and latency miss at slow on the extracted core. The run's own table
-is `build/signoff/coincidence/spec/table.md`.
+is `build/signoff/coincidence/spec/table.md`, and the datasheet (`doc/datasheet.rst`) gives every
+row of every configuration with the plots of the same run.
 
 | row | kind | limit | tt | slow | fast | from | bench |
 |---|---|---|---|---|---|---|---|
@@ -47,7 +51,7 @@ is `build/signoff/coincidence/spec/table.md`.
 | window / latency at slow and 85 C (own rows) | min and max / max | 1.5 to 3.5 / 2.5 ns | | 1.5 / 2.83 (latency missed) | | extracted core | window (`signoff/window_slow.toml`) |
 | window / latency / pulse width with mismatch, slow, 2 samples (own rows) | as above | | | 1.3 / 2.72 / 2.40 to 2.57 (window and latency missed) | | extracted core | window (`signoff/window_slow.toml`) |
 | ONE threshold error after trim | min and max | +-0.2 u | | -0.032 to +0.097 | | extracted core | threshold, 2 x 16 samples |
-| STROBE threshold error after trim | min and max | +-0.2 u | | +0.023 to +0.168 | | extracted core | threshold, 2 x 16 samples |
+| STROBE threshold error after trim | min and max | +-0.2 u | | +0.019 to +0.168 | | extracted core | threshold, 2 x 16 samples |
 | ONE / STROBE error before trim | printed | | | -0.86 to +0.67 / -0.30 to +0.50 | | extracted core | threshold, 2 x 16 samples |
 | phase margin, main TIA (0.8 u, 3.8 u) | min | 55 deg | 76.2 | 87.1 | 76.6 | extracted core | stability |
 | phase margin, ONE replica (codes 0, 31) | min | 55 deg | 81.9 | 84.2 | 85.8 | extracted core | stability |
@@ -58,7 +62,14 @@ is `build/signoff/coincidence/spec/table.md`.
 | unit current after 100 ns and 100 us ramps | min | 5 uA | 21.1 | 19.5 | 23.1 | extracted core | startup |
 | bias settling after the supply's final level (own row) | max | 1000 ns | 256 | 276 | 247 | extracted core | startup |
 | input-referred noise (stretch) | max | 0.5 uA | 0.31 | 0.28 | 0.33 | extracted core | noise |
-| logic bench failures | max | 0 | 0 | | | logic model | logic |
+| logic bench failures | max | 0 | 0 | | | RTL, analog stand-in | logic |
+| outputs unknown after reset (Icarus) | max | 0 | 0 | | | RTL | logic (`make logic-reset`) |
+| model against transistors, volts per unit (1, 2, 3 u pulses) | min and max | +-5 % | -1.03 to +1.03 | -0.85 to +0.52 | -2.40 to +1.21 | model, extracted core | model |
+| main TIA gain near 1 u (own row) | min and max | 3 to 8 kOhm | 3.38 | 3.27 | 3.36 | extracted core | model |
+| statistical window against the swept one (stretch) | min and max | +-10 % | -3.7 | -0.2 | -6.2 | model, extracted core | model |
+| routing and antenna violations | max | 0 | 0 | | | routed netlist | flow |
+| setup / hold slack, slow Liberty, 5 % derate | min | 0 ns | 5.51 / 0.60 | | | routed netlist | flow |
+| setup / hold slack, fast Liberty, 5 % derate | min | 0 ns | 7.21 / 0.11 | | | routed netlist | flow |
 
 The function and window benches hold their time step near 40 ps while the row times anything
 and cap it at 1 ns elsewhere (`benches/step_pacer.sp`). With every step cut five-fold (`make
@@ -69,9 +80,12 @@ extracted) the width lock at tt took the next code, so the window there read 2.0
 
 The crossed corners of `signoff/crossed.toml` (stability, tia and core benches at eight
 corners, extracted core) all passed in the same `.ci/run`; the worst main-TIA phase margin there
-is 71.0 deg, at ff, 1.98 V, -20 C with high R and C. That `.ci/run` took 24 minutes on 8
-cores, 170.6 CPU-minutes of signoff runs and 169.3 minutes of bench time, against the aims of
-30 minutes, 200 CPU-minutes and 185 bench-minutes before the model and the flow.
+is 71.0 deg, at ff, 1.98 V, -20 C with high R and C. Each of the four planted faults (the ONE
+comparator's inputs swapped, the TIA feedback resistor at a tenth of its length, the STROBE
+search's decision turned over, and a follower well on VDD in the layout) failed its row in the
+same run. That `.ci/run` ended with status 0 but took 37 minutes on 8 cores, 224.4 CPU-minutes
+of signoff runs and 214.0 minutes of bench time, over the aims of 30 minutes and 200 minutes
+(`signoff/pending`: ci_budget).
 
 ## Longer runs
 
@@ -85,6 +99,7 @@ These make targets are too long for CI. Each writes its record to `doc/records/`
 | `make offset-spread` | untrimmed thresholds of the core at slow, 20 mismatch samples | `offset_spread.txt` |
 | `make pulse-spread` | pixel pulses against the width replica at slow, 3 mismatch samples | `pulse_spread.txt` |
 | `make operating-points` | V_DS - V_DSAT of the TIA and comparator at 11 corners | `operating_points.txt` |
+| `make poisson` | the model, fitted at tt, under seeded Poisson streams on the twelve pixels at 0.25 to 4 MHz | `poisson.txt` |
 
 ## Set-up
 
@@ -106,7 +121,8 @@ Run the tests:
 `bash .ci/run` does what CI does: it installs what it uses, builds the co-simulation library,
 the stimulus, the core layout and its extraction, runs `signoff run` on each configuration in
 `signoff/` (on 8 cores or more the row configuration on most cores and the others one after the
-other beside it, on fewer cores each in turn on all of them), prints `signoff/pending`, runs the
+other beside it, on fewer cores each in turn on all of them), prints `signoff/pending`, writes the
+datasheet's tables and plots from these runs (`make datasheet`), runs the
 tests beside the signoff runs, and prints each bench's run time, the CPU time of the signoff runs
 and the CI wall time.
 
