@@ -515,7 +515,7 @@ def poisson_segment(folder, params, vdd, rate_hz, seed, duration_s):
     _log, seconds = spice.run(deck, folder)
     table = spice.table(Path(folder) / f"{name}.dat", ["v(strobe)"])
     (Path(folder) / f"{name}.dat").unlink()
-    strobes = poisson.rising_edges(table["time"], table["v(strobe)"], 0.5 * vdd)
+    strobes = fit.crossings(table["time"], table["v(strobe)"], 0.5 * vdd, rising=True)
     return {"seed": seed, "streams": streams, "strobes": strobes, "duration": duration_s, "cpu_s": seconds}
 
 

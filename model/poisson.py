@@ -27,14 +27,6 @@ def trigger_streams(seed, rate_hz, start_s, stop_s, pixels=PIXELS, dead_s=TRIGGE
     return streams
 
 
-def rising_edges(time, signal, level):
-    """Times at which a sampled signal rises through a level."""
-    time = numpy.asarray(time, float)
-    above = numpy.asarray(signal, float) >= level
-    index = numpy.nonzero(~above[:-1] & above[1:])[0]
-    signal = numpy.asarray(signal, float)
-    share = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + share * (time[index + 1] - time[index])
 
 
 def replay(streams, pulse_s, window_s, output_s):

@@ -4,9 +4,13 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "post"))
+import waveform  # noqa: E402
 
 
 class SpiceError(RuntimeError):
@@ -88,24 +92,8 @@ def values(text, names):
 
 def table(path, columns):
     """Read a wrdata file written with wr_singlescale and wr_vecnames into arrays by column name."""
-    path = Path(path)
-    if not path.is_file():
-        raise SpiceError(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise SpiceError(f"{path} holds no data")
-    header = lines[0].split()
     try:
-        data = numpy.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError:
-        raise SpiceError(f"{path} has a line that is not numbers") from None
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise SpiceError(f"{path} has rows that do not match its {len(header)} columns")
-    result = {"time": data[:, 0]}
-    for name in columns:
-        if name not in header:
-            raise SpiceError(f"{path} has no column {name}")
-        result[name] = data[:, header.index(name)]
-    if numpy.any(numpy.diff(result["time"]) < 0):
-        raise SpiceError(f"{path}: time runs backwards")
-    return result
+        data = waveform.read_table(str(path))
+        return {"time": data["time"], **{name: waveform.column(data, name) for name in columns}}
+    except waveform.MeasureError as error:
+        raise SpiceError(str(error)) from None

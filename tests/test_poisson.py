@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
+import fit  # noqa: E402
 import poisson  # noqa: E402
 
 NS = 1e-9
@@ -96,6 +97,6 @@ def test_duration_gives_the_wanted_count():
 def test_rising_edges_of_a_sampled_signal():
     time = numpy.linspace(0, 10 * NS, 1001)
     signal = 1.8 * ((time > 2 * NS) & (time < 4 * NS) | (time > 7 * NS))
-    edges = poisson.rising_edges(time, signal, 0.9)
+    edges = fit.crossings(time, signal, 0.9, rising=True)
     assert edges.size == 2
     assert edges == pytest.approx([2.005 * NS, 7.005 * NS], abs=0.01 * NS)

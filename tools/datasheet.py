@@ -56,12 +56,15 @@ def read_toml(path):
         raise DatasheetError(f"{path}: {error}") from None
 
 
+def included_files(data):
+    includes = data.get("include", [])
+    return [includes] if isinstance(includes, str) else includes
+
+
 def read_config(path, root=ROOT):
     """Corners, rows, benches and cells of one configuration with its included files."""
     data = read_toml(path)
-    includes = data.get("include", [])
-    includes = [includes] if isinstance(includes, str) else includes
-    parts = [read_toml(os.path.join(root, include)) for include in includes] + [data]
+    parts = [read_toml(os.path.join(root, include)) for include in included_files(data)] + [data]
     config = {
         "name": os.path.splitext(os.path.basename(path))[0],
         "path": shown(path),
@@ -81,9 +84,7 @@ def config_paths(folder):
     paths = sorted(glob.glob(os.path.join(folder, "*.toml")))
     included = set()
     for path in paths:
-        includes = read_toml(path).get("include", [])
-        includes = [includes] if isinstance(includes, str) else includes
-        included |= {os.path.basename(include) for include in includes}
+        included |= {os.path.basename(include) for include in included_files(read_toml(path))}
     return [path for path in paths if os.path.basename(path) not in included]
 
 
