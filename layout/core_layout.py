@@ -398,7 +398,8 @@ def write_gds(path, shapes, cuts, labels):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--root", default=".", help="the project's root")
-    parser.add_argument("--out", default="build/layout", help="folder for core.gds and core.spice")
+    parser.add_argument("--out", default="build/layout", help="folder for core.gds, core.spice and core_budget.spice")
+    parser.add_argument("--schematics-only", action="store_true", help="write the two schematics and draw nothing")
     args = parser.parse_args()
     root, out = Path(args.root), Path(args.root) / args.out
     out.mkdir(parents=True, exist_ok=True)
@@ -408,7 +409,14 @@ def main():
     netlist = Netlist([root / path for path in SOURCES])
     ports, flat = netlist.flatten(TOP)
     log(f"layout: {len(flat)} devices in {TOP}")
-    (out / f"{TOP}.spice").write_text(schematic_text([root / path for path in SOURCES]))
+
+    # Write the LVS schematic and the schematic with wire budgets that schematic runs use
+    sources = [root / path for path in SOURCES]
+    (out / f"{TOP}.spice").write_text(schematic_text(sources, wire_budgets=False))
+    (out / f"{TOP}_budget.spice").write_text(schematic_text(sources))
+    if args.schematics_only:
+        log(f"layout: wrote {TOP}.spice and {TOP}_budget.spice")
+        return
 
     # Sort the devices into matched groups, comparators and the rest
     tia_units, comparators, loose, tia_capacitors, capacitors = {}, {}, [], [], []

@@ -5,6 +5,8 @@ import re
 from pathlib import Path
 
 KIT_PREFIX = "sky130_fd_pr__"
+# Ideal capacitors named so are wire budgets: schematic runs carry them, the layout does not
+WIRE_BUDGET_PREFIX = "cwire"
 SCALES = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -56,7 +58,7 @@ class Netlist:
                 self.subcircuits[current[0]] = current
             elif head == ".ends":
                 current = None
-            elif current is not None and not head.startswith("."):
+            elif current is not None and not head.startswith(".") and not is_wire_budget(head):
                 current[2].append(words)
 
     def flatten(self, top):
@@ -92,6 +94,17 @@ class Netlist:
                 raise ValueError(f"{prefix + label} uses {target}, which is neither a subcircuit nor a kit device")
 
 
-def schematic_text(paths):
-    """The given files joined."""
-    return "\n".join(Path(path).read_text() for path in paths) + "\n"
+def is_wire_budget(label):
+    return label.lower().startswith(WIRE_BUDGET_PREFIX)
+
+
+def schematic_text(paths, wire_budgets=True):
+    """The given files joined, with or without their wire budgets."""
+    lines = []
+    for path in paths:
+        for line in Path(path).read_text().splitlines():
+            words = line.split()
+            if not wire_budgets and words and is_wire_budget(words[0]):
+                continue
+            lines.append(line)
+    return "\n".join(lines) + "\n"

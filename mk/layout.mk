@@ -5,11 +5,17 @@ LAYOUT_SCRIPTS := $(wildcard layout/*.py)
 LAYOUT_SPICE := spice/tia.sp spice/comparator.sp spice/core.sp
 LAYOUT_GDS := $(BUILD)/layout/core.gds
 LAYOUT_EXTRACTED := $(BUILD)/layout/core_extracted.spice
+LAYOUT_BUDGET := $(BUILD)/layout/core_budget.spice
 
-.PHONY: layout extracted layout-picture
+.PHONY: layout extracted layout-picture core-schematic
 all: layout extracted
 
 layout: $(LAYOUT_GDS)
+
+# Write the LVS schematic and the schematic with wire budgets alone, for schematic runs while the
+# circuit changes; the layout rule writes them too
+core-schematic:
+	@$(LAYOUT_PYTHON) layout/core_layout.py --root $(ROOT) --out build/layout --schematics-only
 
 extracted: $(LAYOUT_EXTRACTED)
 

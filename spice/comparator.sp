@@ -44,4 +44,10 @@ XI2P OUT ZB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 p
 * drives the logic bridge and a monostable input
 XI2N OUT ZB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * half the pmos width
+
+* wire budgets
+* The drawn core must extract within these, and the LVS schematic leaves them out.
+Cwire_a A VSS 5f
+Cwire_b B VSS 5f
+Cwire_z Z VSS 5f
 .ends comparator

@@ -56,4 +56,13 @@ XMPF OUT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=0.5 nf=8 ad=4.35 as=5.437
 * 50 uA, five times XMB2 from six times its width (a lower V_DS than the diode's, wider
 * fingers), saturated under OUT at every corner
 
+
+* wire budgets
+* The drawn core must extract within these, and the LVS schematic leaves them out. The replicas
+* carry the main TIA's budgets, so that their loops stay copies of its loop.
+Cwire_g G VSS 14f
+Cwire_nd ND VSS 5f
+Cwire_y Y VSS 5f
+Cwire_d D VSS 5f
+Cwire_out OUT VSS 20f
 .ends tia
