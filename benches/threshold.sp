@@ -14,34 +14,46 @@ Xlogic clk rst_n dec_one dec_strobe width_done
 + w0 w1 w2 w3 w4 width_start width_sample cal_half cal_one cal_done vdd 0 cal_logic
 
 * Load SUM with the row's 0.5 pF and the twelve pixel unit sources. They stay off until every
-* ramp has run, then switch on together so that the mean of their currents is the unit of the
-* run. The pixel monostables never fire here and are left out to save run time.
+* ramp has run, then switch on one at a time so that the mean of their currents, each taken with
+* one unit at the main input, is the unit of the run. The pixel monostables never fire here and
+* are left out to save run time.
 XCsum sum 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
-Rpixel_on pixel_on_source pixel_on 1k
 Vpixel0 sum drain0 0
-Xpixel0 drain0 pixel_on vbn 0 unit_source
+Rpixel_on0 pixel_on_source0 pixel_on0 1k
+Xpixel0 drain0 pixel_on0 vbn 0 unit_source
 Vpixel1 sum drain1 0
-Xpixel1 drain1 pixel_on vbn 0 unit_source
+Rpixel_on1 pixel_on_source1 pixel_on1 1k
+Xpixel1 drain1 pixel_on1 vbn 0 unit_source
 Vpixel2 sum drain2 0
-Xpixel2 drain2 pixel_on vbn 0 unit_source
+Rpixel_on2 pixel_on_source2 pixel_on2 1k
+Xpixel2 drain2 pixel_on2 vbn 0 unit_source
 Vpixel3 sum drain3 0
-Xpixel3 drain3 pixel_on vbn 0 unit_source
+Rpixel_on3 pixel_on_source3 pixel_on3 1k
+Xpixel3 drain3 pixel_on3 vbn 0 unit_source
 Vpixel4 sum drain4 0
-Xpixel4 drain4 pixel_on vbn 0 unit_source
+Rpixel_on4 pixel_on_source4 pixel_on4 1k
+Xpixel4 drain4 pixel_on4 vbn 0 unit_source
 Vpixel5 sum drain5 0
-Xpixel5 drain5 pixel_on vbn 0 unit_source
+Rpixel_on5 pixel_on_source5 pixel_on5 1k
+Xpixel5 drain5 pixel_on5 vbn 0 unit_source
 Vpixel6 sum drain6 0
-Xpixel6 drain6 pixel_on vbn 0 unit_source
+Rpixel_on6 pixel_on_source6 pixel_on6 1k
+Xpixel6 drain6 pixel_on6 vbn 0 unit_source
 Vpixel7 sum drain7 0
-Xpixel7 drain7 pixel_on vbn 0 unit_source
+Rpixel_on7 pixel_on_source7 pixel_on7 1k
+Xpixel7 drain7 pixel_on7 vbn 0 unit_source
 Vpixel8 sum drain8 0
-Xpixel8 drain8 pixel_on vbn 0 unit_source
+Rpixel_on8 pixel_on_source8 pixel_on8 1k
+Xpixel8 drain8 pixel_on8 vbn 0 unit_source
 Vpixel9 sum drain9 0
-Xpixel9 drain9 pixel_on vbn 0 unit_source
+Rpixel_on9 pixel_on_source9 pixel_on9 1k
+Xpixel9 drain9 pixel_on9 vbn 0 unit_source
 Vpixel10 sum drain10 0
-Xpixel10 drain10 pixel_on vbn 0 unit_source
+Rpixel_on10 pixel_on_source10 pixel_on10 1k
+Xpixel10 drain10 pixel_on10 vbn 0 unit_source
 Vpixel11 sum drain11 0
-Xpixel11 drain11 pixel_on vbn 0 unit_source
+Rpixel_on11 pixel_on_source11 pixel_on11 1k
+Xpixel11 drain11 pixel_on11 vbn 0 unit_source
 
 * output loads: 20 fF and a kit inverter each
 XCload_one one 0 sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0

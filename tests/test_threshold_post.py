@@ -34,11 +34,10 @@ def run(levels=None, done_ns=1340.0, delay_ns=1.0, hysteresis=0.01, invert=False
     ramp = numpy.interp(time_ns, *zip(*schedule.threshold_points()))
     table = {"time": time_ns * 1e-9, "i(vramp_meter)": ramp * (ramp_unit_a or unit_a),
              "v(vdd)": numpy.full_like(time_ns, synthetic.VDD)}
-    on = schedule.threshold_unit_window()[0]
-    for pixel in range(schedule.PIXELS):
-        # spread the pixels by +-5 % about a mean of unit_a
+    for pixel, (on, off, _start, _stop) in enumerate(schedule.threshold_unit_windows()):
+        # spread the pixels by +-5 % about a mean of unit_a, each on in its own slot
         share = 1.0 + 0.05 * (pixel - 5.5) / 5.5
-        table[f"i(vpixel{pixel})"] = unit_a * share * pixel_scale.get(pixel, 1.0) * (time_ns > on)
+        table[f"i(vpixel{pixel})"] = unit_a * share * pixel_scale.get(pixel, 1.0) * (time_ns > on) * (time_ns < off)
     table["v(cal_done)"] = synthetic.VDD * (time_ns > done_ns)
     for name in ("one", "strobe"):
         before = comparator(time_ns, ramp, levels[(name, False)], hysteresis, delay_ns, invert)
@@ -102,3 +101,24 @@ def test_missing_pixel_current_fails():
     del table["i(vpixel4)"]
     with pytest.raises(MeasureError):
         threshold.figures(table)
+
+
+def test_unit_read_from_each_pixel_alone():
+    print("twelve pixels on together at 6.8 % less current after their own slots")
+    table = run()
+    windows = schedule.threshold_unit_windows()
+    time_ns = table["time"] * 1e9
+    late = windows[-1][1] + 1.0
+    for pixel in range(schedule.PIXELS):
+        table[f"i(vpixel{pixel})"] = table[f"i(vpixel{pixel})"] + 19e-6 * 0.932 * (time_ns > late)
+    assert threshold.unit_current(table) == pytest.approx(19e-6, rel=1e-3)
+
+
+def test_pixel_in_the_wrong_slot_fails():
+    print("pixel 3 switched in the slot of pixel 4")
+    table = run()
+    time_ns = table["time"] * 1e9
+    on, off, _start, _stop = schedule.threshold_unit_windows()[4]
+    table["i(vpixel3)"] = 19e-6 * (time_ns > on) * (time_ns < off)
+    with pytest.raises(MeasureError, match="pixel 3"):
+        threshold.unit_current(table)

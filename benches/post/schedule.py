@@ -48,6 +48,10 @@ RELEASE_NS = {"function": SUPPLY_RAMP_NS + RESET_AFTER_VALID_NS, "window": 450.0
 # trigger shape at the SPAD model input
 TRIGGER_WIDTH_NS = 5.0
 TRIGGER_EDGE_NS = 0.1
+# each pixel unit source on alone after the threshold ramps: slot, on time and settling
+UNIT_SLOT_NS = 15.0
+UNIT_ON_NS = 12.0
+UNIT_SETTLE_NS = 6.0
 
 # function bench
 FUNCTION_SPACING_NS = 40.0
@@ -138,15 +142,22 @@ def threshold_ramps():
     return ramps
 
 
-def threshold_unit_window():
-    """(on_ns, start_ns, stop_ns): the pixel unit sources switch on after the last ramp, and the mean
-    of their currents between start_ns and stop_ns is the unit of the run."""
-    on = threshold_ramps()[-1][3] + 10.0
-    return on, on + 20.0, on + 30.0
+def threshold_unit_windows():
+    """(on_ns, off_ns, start_ns, stop_ns) of each pixel unit source in turn after the last ramp.
+
+    Each source is on alone, so the main input carries one unit as in normal operation, and its
+    mean current between start_ns and stop_ns is its share of the unit of the run. With all twelve
+    on together the main input sits at 12.8 u and the sources sink several per cent less."""
+    first = threshold_ramps()[-1][3] + 10.0
+    windows = []
+    for pixel in range(PIXELS):
+        on = first + UNIT_SLOT_NS * pixel
+        windows.append((on, on + UNIT_ON_NS, on + UNIT_SETTLE_NS, on + UNIT_ON_NS - 1.0))
+    return windows
 
 
 def threshold_stop_ns():
-    return threshold_unit_window()[2] + 5.0
+    return threshold_unit_windows()[-1][1] + 5.0
 
 
 def trigger_points(times_ns):
@@ -235,8 +246,9 @@ def write(folder):
         handle.write(header)
         handle.write(header_params("threshold", threshold_stop_ns()))
         handle.write(pwl_line("Vramp", "ramp 0", threshold_points()))
-        on = threshold_unit_window()[0]
-        handle.write(pwl_line("Vpixel_on", "pixel_on_source 0", trigger_points([on])[:3], "{vdd}"))
+        for pixel, (on, off, _start, _stop) in enumerate(threshold_unit_windows()):
+            points = [(0.0, 0), (on, 0), (on + TRIGGER_EDGE_NS, 1), (off, 1), (off + TRIGGER_EDGE_NS, 0)]
+            handle.write(pwl_line(f"Vpixel_on{pixel}", f"pixel_on_source{pixel} 0", points, "{vdd}"))
     print("wrote threshold_ramp.inc", flush=True)
 
 

@@ -15,11 +15,10 @@ DECISION = {"one": "v(dec_one)", "strobe": "v(dec_strobe)"}
 
 
 def unit_current(table):
-    """Mean current of the twelve pixel unit sources while they are all on."""
-    _on, start, stop = schedule.threshold_unit_window()
+    """Mean current of the twelve pixel unit sources, each read while it is on alone."""
     time = table["time"]
     currents = [waveform.mean_between(time, waveform.column(table, f"i(vpixel{pixel})"), start * NS, stop * NS)
-                for pixel in range(schedule.PIXELS)]
+                for pixel, (_on, _off, start, stop) in enumerate(schedule.threshold_unit_windows())]
     middle = float(numpy.median(currents))
     if middle <= 0:
         raise MeasureError(f"the pixel unit sources sink no current ({middle:g} A)")
@@ -70,7 +69,7 @@ def figures(table):
             raise MeasureError(f"CAL_DONE at {done[0] / NS:.1f} ns overlaps the {name} ramp at {start} ns")
 
     unit = unit_current(table)
-    print(f"unit current {unit * 1e6:.4f} uA, the mean of {schedule.PIXELS} pixel sources", flush=True)
+    print(f"unit current {unit * 1e6:.4f} uA, the mean of {schedule.PIXELS} pixel sources each on alone", flush=True)
     result = thresholds(table, half, ramps, unit)
     nominal = schedule.THRESHOLD_NOMINAL
     values = [(f"untrimmed_{name}", result[(name, False)][0] - nominal[name]) for name in nominal]
