@@ -53,56 +53,58 @@ XI4N WB4 W4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.4
 * minimum inverters, the switches they drive are small
 
 * VBD base current
-XD0 VBD VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=46.3 L=1 ad=13.427 as=13.427 pd=93.18 ps=93.18
-* base current, sets the longest delay at code 0
+XD0 VBD VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=35.3 L=1 ad=10.237 as=10.237 pd=71.18 ps=71.18
+* base current, sets the longest delay at code 0; with the steps below it puts the lock at the
+* corners and crossings of make width-lock about four codes inside each end of the range
 
 * WIDTH bit 0
 XW0 VBD WB0 NB0 VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * series switch, on while the bit is high, widened with the bit to drop under 50 mV
-XB0_1 NB0 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-* one step of 2.8 % of the base current, repeated as separate instances so the bits stay binary
+XB0_1 NB0 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+* one step, about 4.5 % of the current at the fastest lock (narrow fingers carry more current per
+* micron than XD0), repeated as separate instances so the bits stay binary
 
 * WIDTH bit 1
 XW1 VBD WB1 NB1 VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB1_1 NB1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-XB1_2 NB1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB1_1 NB1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XB1_2 NB1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
 
 * WIDTH bit 2
 XW2 VBD WB2 NB2 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB2_1 NB2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-XB2_2 NB2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-XB2_3 NB2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-XB2_4 NB2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB2_1 NB2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XB2_2 NB2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XB2_3 NB2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XB2_4 NB2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
 
 * WIDTH bit 3
 XW3 VBD WB3 NB3 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XB3_1 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-XB3_2 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-XB3_3 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-XB3_4 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-XB3_5 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-XB3_6 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-XB3_7 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-XB3_8 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB3_1 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XB3_2 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XB3_3 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XB3_4 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XB3_5 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XB3_6 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XB3_7 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XB3_8 NB3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
 
 * WIDTH bit 4
 XW4 VBD WB4 NB4 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XB4_1 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-XB4_2 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-XB4_3 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-XB4_4 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-XB4_5 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-XB4_6 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-XB4_7 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-XB4_8 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-XB4_9 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-XB4_10 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-XB4_11 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-XB4_12 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-XB4_13 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-XB4_14 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-XB4_15 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-XB4_16 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.31 L=1 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+XB4_1 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XB4_2 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XB4_3 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XB4_4 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XB4_5 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XB4_6 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XB4_7 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XB4_8 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XB4_9 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XB4_10 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XB4_11 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XB4_12 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XB4_13 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XB4_14 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XB4_15 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XB4_16 NB4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
 
 * VBD diode
 XND1 VBD VBD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58

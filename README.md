@@ -93,12 +93,13 @@ These make targets are too long for CI. Each writes its record to `doc/records/`
 
 | target | what it runs | record |
 |---|---|---|
-| `make schematic-margins` | window bench at tt, slow, fast and slow at 85 C, every cell as its schematic | `schematic_margins.txt` |
+| `make schematic-margins` | window bench at tt, slow, fast and slow at 85 C, every cell as its schematic, the core with the wire budgets of its timing nets | `schematic_margins.txt` |
 | `make convergence` | window bench at tt as CI runs it and with every time step cut five-fold | `convergence.txt` |
 | `make function-slow-ramp` | function bench after a 100 us supply ramp at tt, slow and fast | `function_slow_ramp.txt` |
 | `make offset-spread` | untrimmed thresholds of the core at slow, 20 mismatch samples | `offset_spread.txt` |
 | `make pulse-spread` | pixel pulses against the width replica at slow, 3 mismatch samples | `pulse_spread.txt` |
 | `make operating-points` | V_DS - V_DSAT of the TIA and comparator at 11 corners | `operating_points.txt` |
+| `make width-lock` | the width search through the calibration logic at 13 corners and crossings, with the pixel pulse at the locked code | `width_lock.txt` |
 | `make poisson` | the model, fitted at tt, under seeded Poisson streams on the twelve pixels at 0.25 to 4 MHz | `poisson.txt` |
 
 ## Set-up
