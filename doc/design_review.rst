@@ -282,21 +282,27 @@ so.
      - The comparator takes 0.69 ns at 0.5 u and the output monostable 0.51 ns at slow on the
        schematic, which leaves no room for wiring.
      - serious
-     - Not built yet: a first stage of low input capacitance and a pulse that starts on the set
-       edge.
-     - ``comparator`` bench (1.01 ns at slow, extracted, in ``signoff/pending``); ``latency``.
+     - A first stage with a weaker cross-coupled pair and a smaller second stage, and an
+       output monostable whose pulse starts on the set edge (design notes).
+     - ``core`` bench: 1.46 ns from the current edge of an aligned pair to DEC_STROBE at slow
+       and 85 C on the schematic with wire budgets; ``output_pulse`` bench: 0.20 ns from DEC to
+       PULSE there; ``latency`` rows.
    * - R27
      - The untrimmed thresholds spread as wide as the trim range (standard deviation 0.33 to
        0.36 u over 20 samples).
      - serious
-     - Not built yet: less bias current through IN and more area in its references.
-     - ``make offset-spread`` (now on the extracted core); ``threshold`` rows.
+     - Less bias current through IN (XMP2 135 uA against 180 uA) and longer devices in it and
+       its references.
+     - ``make offset-spread`` (extracted core, ``doc/records/offset_spread.txt``); ``threshold``
+       rows.
    * - R28
      - XM2 keeps 26 mV of V_DS - V_DSAT at slow at 3.8 u and enters triode at two crossings,
        and the comparator's input device at one.
      - moderate
-     - Not built yet: more V_DS for XM2 and the comparator pair.
-     - ``make operating-points``.
+     - A wider XM4 diode lowers Y and the input for XM2, and a stronger diode load keeps the
+       comparator pair saturated.
+     - ``make operating-points`` of 2026-12-21: XM2 73 mV at slow at 3.8 u and 9 mV at
+       slow_low_rc, the comparator pair 118 mV at slow and 19 mV at sf_cold.
    * - R29
      - CI took 33 minutes and 224 bench-minutes against 30 and 200, before the extracted core,
        the model and the flow.
@@ -311,29 +317,30 @@ so.
      - The latency's worst case is the aligned pair (2.70 ns at slow extracted), not the window
        edge, and the latency budget counted the small step.
      - serious
-     - The window bench already holds aligned pairs. The budget of the second current edge to
-       DEC is not built yet.
-     - ``latency`` rows.
+     - The window bench already holds aligned pairs, and the ``core`` bench times the second
+       current edge of an aligned pair to DEC.
+     - ``latency`` rows; ``core`` bench.
    * - R31
      - The width lock takes code 2 of 0 to 31 at fs, 1.62 V, 85 C with low R and C, and no
        configuration runs the lock at a crossing.
      - moderate
-     - Not built yet: a WIDTH range centred on the delay spread over the crossings and a short
-       bench of the lock there.
-     - none yet.
+     - A lower VBD base current and wider steps centre the range on the lock over the corners
+       and crossings; the ``width_lock`` bench runs the search through the logic.
+     - ``make width-lock`` of 2026-12-21: codes 5 to 27 at 13 corners and crossings, pixel
+       pulses 2.475 to 2.566 ns.
    * - R32
      - An untrimmed spread of 0.2 u cannot be reached by area alone without loading G, and the
        STROBE threshold's mean sits about +0.3 u off centre.
      - serious
-     - Not built yet: a standard deviation of 0.25 u with area in XMB3 and XMB4, degeneration
-       within 150 mV and centred means.
+     - Area in XMB3, XMB4 and XM5 by length rather than on G, and less current in XMP2; no
+       degeneration.
      - ``make offset-spread``.
    * - R33
      - The comparator budget of 0.45 ns cannot hold at the TIA's real time constant.
      - serious
-     - Not built yet: one budget from the second current edge of an aligned pair to DEC,
-       1.65 ns at slow and 85 C extracted, with the tt supply within 2.85 mA.
-     - ``latency`` rows.
+     - One budget from the second current edge of an aligned pair to DEC, 1.65 ns at slow and
+       85 C extracted; current moved from the TIAs' XMP2 to the comparator tails.
+     - ``core`` bench; ``latency`` rows; ``supply_ma`` of the function bench at tt.
    * - R34
      - The suggested cuts reach about 210 bench-minutes, not 170, and two runs of the same
        benches read 183 and 214 minutes.
@@ -357,13 +364,14 @@ so.
      - The latency parts of the budget table add to 1.2 ns, not 1.4 ns, and main G at 10 fF
        leaves no room.
      - moderate
-     - Not built yet: latency budgeted as in R33 and main G at 14 fF.
-     - the net table of the design notes (not written yet).
+     - Latency budgeted as in R33, and main G at 14 fF in the schematic's wire budgets.
+     - ``make wire-table`` (``doc/records/wire_budget.txt``).
    * - R38
      - The trimmed thresholds sit high (means near +0.03 u and +0.07 u), beyond the residue of
        the search.
      - moderate
-     - Not built yet: the systematic part is to be found and removed.
+     - The threshold bench read its unit with all twelve sources on at 12.8 u, where each
+       sinks several per cent less; each source is now read alone.
      - ``threshold`` rows.
 
 Findings of the review of the plan for the model, the flow and the datasheet

@@ -135,7 +135,8 @@ and the CI wall time.
   `sky130_fd_sc_hd__inv_2`, `__buf_1`, `__buf_2` and `__dfxtp_1` netlists from `$PDK_ROOT`.
   For the core, include either its extraction `build/layout/core_extracted.spice` (`make
   extracted`) or its schematic `spice/core.sp` with `spice/tia.sp` and `spice/comparator.sp`,
-  which has no wire loads and is faster than the drawn core.
+  which carries the wire budget of each timing net as an ideal capacitor (`Cwire_*`) and is
+  faster than the drawn core.
 - **Co-simulation library**: `make all` builds `build/cosim/cal_fsm_cosim.so` from `rtl/` with
   Verilator. `spice/cal_logic.sp` loads it through ngspice's `d_cosim` as
   `$ROOT/build/cosim/cal_fsm_cosim.so`; replace `$ROOT` by the project folder where signoff
