@@ -99,6 +99,7 @@ These make targets are too long for CI. Each writes its record to `doc/records/`
 | `make offset-spread` | untrimmed thresholds of the core at slow, 20 mismatch samples | `offset_spread.txt` |
 | `make pulse-spread` | pixel pulses against the width replica at slow, 3 mismatch samples | `pulse_spread.txt` |
 | `make operating-points` | V_DS - V_DSAT of the TIA and comparator at 11 corners | `operating_points.txt` |
+| `make wire-table` | the extracted wiring of each timing net against its wire budget (seconds) | `wire_budget.txt` |
 | `make width-lock` | the width search through the calibration logic at 13 corners and crossings, with the pixel pulse at the locked code | `width_lock.txt` |
 | `make poisson` | the model, fitted at tt, under seeded Poisson streams on the twelve pixels at 0.25 to 4 MHz | `poisson.txt` |
 
