@@ -132,16 +132,15 @@ core. "RTL" marks the logic testbench and the reset test, and "routed netlist" t
 OpenROAD flow. A phase margin of 180 deg means that the loop gain stays below unity, so the loop
 has no crossing.
 
-The design does not meet every row yet. In the clean-clone ``.ci/run`` of commit c02b407, on the
-extracted core, the window was 1.4 ns at slow against the specification's least window of 1.5 ns,
-and the latency reached 2.70 ns at slow and 2.83 ns at slow and 85 C against 2.5 ns. With mismatch
-at slow the window fell to 1.3 ns in one of two samples. The wiring of the drawn core at the main
-amplifier's gate node and at the comparator inputs slows the STROBE path, and three recorded layout
-attempts have not closed the gap. The drawn core also takes 9470 um2 against its budget of
-4000 um2. With the core as its schematic (``make schematic-margins``,
-``doc/records/schematic_margins.txt``), the window was 1.9 ns and the latency at most 2.08 ns at
-slow and at slow and 85 C. Every row that is not met carries its reason from ``signoff/pending`` in
-the tables below, and the open items of the project follow them.
+Every row of the specification holds in the clean-clone ``.ci/run`` of commit 354750a, on the
+extracted core: the window is 2.0, 1.8 and 2.0 ns at tt, slow and fast, 1.7 ns at slow and 85 C
+and 1.7 to 1.9 ns with mismatch at slow, and the latency at most 2.13 ns, at slow and 85 C. The
+drawn core takes 16330 um2 against its budget of 4000 um2, and its wiring exceeds the wire budget
+of every timing net (``doc/records/wire_budget.txt``), so the margins that the schematic holds
+(window at least 1.8 ns and latency at most 2.1 ns at every corner, ``make schematic-margins``,
+``doc/records/schematic_margins.txt``) are not yet held extracted at slow and 85 C. Every item
+that is not met carries its reason from ``signoff/pending`` in the tables below, and the open
+items of the project follow them.
 
 .. include:: datasheet_tables.rst
 
