@@ -33,7 +33,7 @@ extracted core at each corner and compares the two; the logic bench runs the cal
 around a stand-in for the analog, the reset test runs it in Icarus, and the flow bench takes it
 through the stock OpenROAD flow on sky130hd and times the routed netlist. Corners: tt
 (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C);
-the threshold rows run at slow with 16 mismatch samples at -20 C and at 85 C. Rows not listed above as refreshed (the 12.8 u margin and loop gain, recovery, start-up, logic and flow rows) keep the figures of the run of c02b407; all of them passed again in this run. Each cell gives
+the threshold rows run at slow with 16 mismatch samples at -20 C and at 85 C. The rows of the 12.8 u margin and loop gain, recovery, start-up, bias settling, logic and flow still show the figures of the run of c02b407; each of them passed again in this run. Each cell gives
 the worst value of that corner, and a range where both ends matter. `signoff/pending` lists what
 is not met yet; every row of the specification holds in this run. The run's own table
 is `build/signoff/coincidence/spec/table.md`, and the datasheet (`doc/datasheet.rst`) gives every
