@@ -108,7 +108,9 @@ The width search locks the pixel pulses and the output pulses to 2.5 ns, a quart
 period, through a replica of four delay cells. Every pulse must last 2.375 to 2.625 ns.
 
 A lone photon gives one ONE pulse and never STROBE. Two pulses whose skew lies within the window
-give STROBE, and two pulses 6 ns apart give two ONE pulses and no STROBE.
+give STROBE, and two pulses 6 ns apart give two ONE pulses and no STROBE. Two pulses farther
+apart than the window but less than 6 ns apart can give a single ONE pulse, and the second photon
+is then lost.
 
 The window and latency are measured on pairs of pulses at skews of 0, 0.5 and 1.0 ns, in 0.1 ns
 steps from 1.3 to 2.8 ns, and at 3.0, 3.5 and 4.0 ns, in both orders and on rotating pixels:
@@ -117,8 +119,9 @@ steps from 1.3 to 2.8 ns, and at 3.0, 3.5 and 4.0 ns, in both orders and on rota
   STROBE. It must lie between 1.5 and 3.5 ns.
 - The latency runs from the second current edge to the rising edge of STROBE. The current edge
   is taken where the pulse that switches the later pixel's unit current crosses half of VDD, and
-  STROBE at half of VDD. The latency must not exceed 2.5 ns. An aligned pair is the slowest case,
-  because it takes the amplifier output from idle through 1.5 of its 2 unit currents.
+  STROBE at half of VDD. The latency must not exceed 2.5 ns. It rises as the skew nears the edge
+  of the window, and grows without bound at the edge itself, where the STROBE decision is
+  marginal. The latency figures under Results are those of the skews listed above.
 
 Results
 -------

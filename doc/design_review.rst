@@ -314,8 +314,9 @@ so.
      - the bench table of the CI log: 169.3 bench-minutes and 24 minutes on 8 cores in the
        clean-clone run of 0c0edef.
    * - R30
-     - The latency's worst case is the aligned pair (2.70 ns at slow extracted), not the window
-       edge, and the latency budget counted the small step.
+     - Of the window bench's skews the aligned pair gives the longest latency (2.70 ns at slow
+       extracted), and the latency budget counted the small step. Nearer the window's edge the
+       latency rises further, without bound at the edge itself.
      - serious
      - The window bench already holds aligned pairs, and the ``core`` bench times the second
        current edge of an aligned pair to DEC.

@@ -47,7 +47,7 @@ row of every configuration with the plots of the same run.
 | pixel pulse width, function run (own row) | min and max | 2.375 to 2.625 ns | 2.54 to 2.56 | 2.49 to 2.51 | 2.52 to 2.53 | extracted core | function |
 | pixel pulse width, window run (own row) | min and max | 2.375 to 2.625 ns | 2.54 to 2.56 | 2.49 to 2.53 | 2.51 to 2.53 | extracted core | window |
 | coincidence window, as measured | min and max | 1.5 to 3.5 ns | 2.0 | 1.8 | 2.0 | extracted core | window |
-| latency, second current edge to STROBE | max | 2.5 ns | 1.61 | 1.84 | 1.52 | extracted core | window |
+| latency, second current edge to STROBE, at the window bench's skews | max | 2.5 ns | 1.61 | 1.84 | 1.52 | extracted core | window |
 | window / latency at slow and 85 C (own rows) | min and max / max | 1.5 to 3.5 / 2.5 ns | | 1.7 / 2.13 | | extracted core | window (`signoff/window_slow.toml`) |
 | window / latency / pulse width with mismatch, slow, 2 samples (own rows) | as above | | | 1.7 / 2.01 / 2.47 to 2.59 | | extracted core | window (`signoff/window_slow.toml`) |
 | ONE threshold error after trim | min and max | +-0.2 u | | -0.040 to +0.027 | | extracted core | threshold, 2 x 16 samples |
