@@ -314,7 +314,7 @@ so.
      - the bench table of the CI log: 169.3 bench-minutes and 24 minutes on 8 cores in the
        clean-clone run of 0c0edef.
    * - R30
-     - Of the window bench's skews the aligned pair gives the longest latency (2.70 ns at slow
+     - Of the window bench's skews the aligned pair gave the longest latency (2.70 ns at slow
        extracted), and the latency budget counted the small step. Nearer the window's edge the
        latency rises further, without bound at the edge itself.
      - serious
